@@ -5,7 +5,8 @@
 
 * SAMPLING AND DAC
 xswitch vin vcal_lo vcal_hi sel_lo sel_hi track connect vs top cmp_in vcmp avdd vss sample_switch
-xdac b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 r2 r1 r0 track vs top vref vss cdac
+xarray b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 top top_lsb rbot2 rbot1 rbot0 vref vss cdac_array
+xrange r2 r1 r0 track vs rbot2 rbot1 rbot0 top_lsb vref vss cdac_switches
 
 * COMPARATOR
 xpreamp cmp_in vcmp outp outn vbn1 vbn2 vcas avdd vss preamp

@@ -1,4 +1,4 @@
-# Types out the unit-capacitor lines of cdac.spice: one cap_mim_m3_1 instance per unit, so that each
+# Types out the unit-capacitor lines of cdac_array.spice: one cap_mim_m3_1 instance per unit, so that each
 # unit takes its own mismatch draw. Usage: tclsh analog/cdac_array.tcl upper|lower|range
 set unit "sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8"
 

@@ -66,7 +66,7 @@ xngo discharge_mid discharge vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 
 
 * SAMPLE PHASES
 * charge connects the boost capacitor to the gate and discharge grounds the gate, break-before-make on
-* both edges. The gate opens three stages after track falls, before the range switches in cdac.
+* both edges. The gate opens three stages after track falls, before the range switches in cdac_switches.
 * park holds boost_bottom at ground until the gate has charged, else the bottom plate is dragged below
 * ground, and grounds it again together with discharge.
 xpt1 t1 track avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -53,7 +53,8 @@ Rstrobe strobe_source strobe 50
 
 * CONVERTER FRONT END
 Xswitch vin vcal_lo vcal_hi sel_lo sel_hi track connect vs top cmp_in vcmp avdd 0 sample_switch
-Xdac b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 r2 r1 r0 track vs top vref 0 cdac
+Xarray b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 top top_lsb rbot2 rbot1 rbot0 vref 0 cdac_array
+Xrange r2 r1 r0 track vs rbot2 rbot1 rbot0 top_lsb vref 0 cdac_switches
 
 * COMPARATOR
 Xpreamp cmp_in vcmp outp outn vbn1 vbn2 vcas avdd 0 preamp

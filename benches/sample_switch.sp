@@ -66,7 +66,8 @@ rsel_hi low_src sel_hi 50
 
 * DEVICE UNDER TEST
 xswitch vin vcal_lo vcal_hi sel_lo sel_hi track connect vs top cmp_in vcmp avdd 0 sample_switch
-xdac b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 r2 r1 r0 track vs top vref 0 cdac
+xarray b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 top top_lsb rbot2 rbot1 rbot0 vref 0 cdac_array
+xrange r2 r1 r0 track vs rbot2 rbot1 rbot0 top_lsb vref 0 cdac_switches
 
 * LOADS
 * preamplifier input and the wiring between blocks (estimates)
@@ -133,7 +134,7 @@ foreach vv 0.0 0.2 0.4 0.6 0.8 0.95 1.2
   meas tran v_range find v(top) at=74.9n
   meas tran v_ref find v(vref) at=68.9n
   let k_unit = (v_after - v_range) / v_ref
-  let c_top = @c.xdac.xcr0_1.c1[capacitance] / k_unit
+  let c_top = @c.xarray.xcr0_1.c1[capacitance] / k_unit
   let q = (v_after - v_before - 3 * k_unit * (v_ref - $vv)) * c_top * 1e15
   let ip = floor($vv + 1e-9)
   let fr = floor(($vv - ip)*100 + 0.5)

@@ -3,7 +3,7 @@ namespace import tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-# The unit lines of each array section of cdac.spice, in order
+# The unit lines of each array section of cdac_array.spice, in order
 proc section_units {path heading} {
   set channel [open $path]
   set lines [split [read $channel] \n]
@@ -21,16 +21,16 @@ proc section_units {path heading} {
 }
 
 foreach {part heading} {upper {* UPPER ARRAY ON TOP} lower {* LOWER ARRAY ON TOP_LSB} range {* RANGE CAPACITORS}} {
-  test cdac_array-$part "the $part units of cdac.spice are the generator's" -body {
+  test cdac_array-$part "the $part units of cdac_array.spice are the generator's" -body {
     set generated [split [string trim [exec tclsh [file join $root analog cdac_array.tcl] $part]] \n]
-    expr {$generated eq [section_units [file join $root analog cdac.spice] $heading]}
+    expr {$generated eq [section_units [file join $root analog cdac_array.spice] $heading]}
   } -result 1
 }
 
 test cdac_array-count {31 units a side and three range units} -body {
-  list [llength [section_units [file join $root analog cdac.spice] {* UPPER ARRAY ON TOP}]] \
-       [llength [section_units [file join $root analog cdac.spice] {* LOWER ARRAY ON TOP_LSB}]] \
-       [llength [section_units [file join $root analog cdac.spice] {* RANGE CAPACITORS}]]
+  list [llength [section_units [file join $root analog cdac_array.spice] {* UPPER ARRAY ON TOP}]] \
+       [llength [section_units [file join $root analog cdac_array.spice] {* LOWER ARRAY ON TOP_LSB}]] \
+       [llength [section_units [file join $root analog cdac_array.spice] {* RANGE CAPACITORS}]]
 } -result {31 31 3}
 
 test cdac_array-usage {an unknown section fails} -body {

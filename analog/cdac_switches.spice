@@ -1,0 +1,87 @@
+.subckt cdac_switches r2 r1 r0 track vs rbot2 rbot1 rbot0 top_lsb vref vss
+
+* RANGE BOTTOMS
+* Each bottom plate follows vs through an lvt switch while tracking, and is driven from r[k] by a tri-state
+* inverter afterwards. The switch gates swing only to VREF, so the PMOS is off at zero gate drive and its
+* 0.5 um channel holds the leakage from VREF into vs to about 0.5 uA a switch at ff, 85 C (3 uA at 0.35 um).
+* Both halves are weak near 0.6 V at ss, -20 C, where the widths keep the switch near 100 kohm (9 ns on one unit).
+xnsw2 rbot2 sw vs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpsw2 rbot2 sw_b vs vref sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpen2 rbot2 en_b rup2 vref sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdr2 rup2 r2 vref vref sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnen2 rbot2 en rdn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndr2 rdn2 r2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnsw1 rbot1 sw vs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpsw1 rbot1 sw_b vs vref sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpen1 rbot1 en_b rup1 vref sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdr1 rup1 r1 vref vref sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnen1 rbot1 en rdn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndr1 rdn1 r1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnsw0 rbot0 sw vs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpsw0 rbot0 sw_b vs vref sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpen0 rbot0 en_b rup0 vref sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdr0 rup0 r0 vref vref sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnen0 rbot0 en rdn0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndr0 rdn0 r0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* TOP_LSB PARKING
+* Held at VREF while tracking, where the lower bits are clear. Its gate rises only to VREF, where an lvt
+* device would leak about 1 uA into top_lsb during the conversion at ff, 85 C. The standard PMOS keeps the
+* full 1.2 V of drive and leaks a few pA. At 4.5 kohm (ss, -20 C) it returns the 40 mV that top couples onto
+* top_lsb back to VREF well within the 78 ns of tracking, and its drain keeps top_lsb near 10 fF in all.
+xpark top_lsb tb vref vref sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* SWITCH PHASES
+* VREF logic on a chain of six inverters from track. The range switches open two stages after track falls,
+* after the sample switch in sample_switch, and the drivers start only when the end of the chain has fallen.
+* When track rises the drivers let go at once and the switches wait for the chain.
+xpi1 tb track vref vref sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xni1 tb track vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xpi2 t2 tb vref vref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xni2 t2 tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpi3 t3 t2 vref vref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xni3 t3 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpi4 t4 t3 vref vref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xni4 t4 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpi5 t5 t4 vref vref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xni5 t5 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpi6 t6 t5 vref vref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xni6 t6 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* sw_b = nand(t2, t6)
+xpna sw_b t2 vref vref sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpnb sw_b t6 vref vref sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnna sw_b t2 nand_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnnb nand_mid t6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpsi sw sw_b vref vref sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnsi sw sw_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* en = nor(track, t6)
+xpoa nor_mid track vref vref sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpob en t6 nor_mid vref sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnoa en track vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnob en t6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpei en_b en vref vref sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnei en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* WIRE LOADS (estimates)
+crup2 rup2 vss 1f
+crup1 rup1 vss 1f
+crup0 rup0 vss 1f
+crdn2 rdn2 vss 1f
+crdn1 rdn1 vss 1f
+crdn0 rdn0 vss 1f
+ctb tb vss 2f
+ct2 t2 vss 2f
+ct3 t3 vss 1f
+ct4 t4 vss 1f
+ct5 t5 vss 1f
+ct6 t6 vss 2f
+cnand_mid nand_mid vss 0.5f
+cnor_mid nor_mid vss 0.5f
+csw sw vss 4f
+csw_b sw_b vss 4f
+cen en vss 4f
+cen_b en_b vss 4f
+
+.ends cdac_switches
