@@ -23,5 +23,8 @@ cw_outn outn vss 3f
 cw_vbn1 vbn1 vss 6f
 cw_vbn2 vbn2 vss 6f
 cw_vcas vcas vss 6f
+cw_rbot2 rbot2 vss 5f
+cw_rbot1 rbot1 vss 5f
+cw_rbot0 rbot0 vss 5f
 
 .ends adc_core

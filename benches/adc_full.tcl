@@ -4,19 +4,19 @@ source [file join $root benches lib converter.tcl]
 source [file join $root flow dvdd_power.tcl]
 set converter::root $root
 
+# AVDD and VREF currents averaged over the full-range conversions
+proc supply_measures {starts first last} {
+  list [format "meas tran avdd_current avg i(vavdd) from=%.4fn to=%.4fn" $first $last] \
+    [format "meas tran vref_current avg i(vvref) from=%.4fn to=%.4fn" $first $last] \
+    {echo avdd_current = $&avdd_current} {echo vref_current = $&vref_current}
+}
+
 proc main {root} {
   set inputs [converter::read_cases [file join $root tests cases full_inputs.txt] 1]
   set cases {}
   foreach row $inputs { lappend cases [list 512 [lindex $row 0]] }
 
-  # AVDD and VREF currents averaged over the full-range conversions
-  set measures {
-    "meas tran avdd_current avg i(vavdd) from=@FROM@ to=@TO@"
-    "meas tran vref_current avg i(vvref) from=@FROM@ to=@TO@"
-    "echo avdd_current = $&avdd_current"
-    "echo vref_current = $&vref_current"
-  }
-  set run [converter::run_sequence adc_full 0 $cases $measures]
+  set run [converter::run_sequence adc_full 0 $cases supply_measures]
   set errors [converter::code_errors [dict get $run codes] [dict get $run inputs_v] $::env(SIGNOFF_VREF)]
 
   foreach row $cases code [dict get $run codes] error $errors {
@@ -35,6 +35,7 @@ proc main {root} {
   puts [format "dvdd_uw = %.2f" $dvdd_uw]
   puts [format "vref_uw = %.2f" $vref_uw]
   puts [format "power_uw = %.2f" [expr {$avdd_uw + $dvdd_uw}]]
+  puts [format "all_supplies_uw = %.2f" [expr {$avdd_uw + $dvdd_uw + $vref_uw}]]
 }
 
 if {[catch {main $root} message]} {

@@ -72,6 +72,9 @@ Cw_outn outn 0 3f
 Cw_vbn1 vbn1 0 6f
 Cw_vbn2 vbn2 0 6f
 Cw_vcas vcas 0 6f
+Cw_rbot2 rbot2 0 5f
+Cw_rbot1 rbot1 0 5f
+Cw_rbot0 rbot0 0 5f
 
 .save v(avdd) v(strobe) v(q) v(cmp_in) v(vcmp)
 

@@ -181,6 +181,58 @@ test read_total_power-3 {a missing report fails} -body {
   read_total_power [file join [temporaryDirectory] nopower.rpt]
 } -returnCodes error -match glob -result {power report * is missing}
 
+test decision_strobes-1 {decision k is strobed k + 2.5 cycles after the start of each conversion} -body {
+  converter::decision_strobes {1000 2000} {1 6}
+} -result {1109.375 1265.625 2109.375 2265.625}
+
+test decision_strobes-2 {there is no decision 0} -body {
+  converter::decision_strobes {1000} {0 1}
+} -returnCodes error -result {decision 0 does not exist; the first is 1}
+
+test vcmp_measures-1 {VCMP is read at the operating point and at each instant, in order} -body {
+  set lines [converter::vcmp_measures {1140.625 1265.625}]
+  list [lindex $lines 0] [lindex $lines 2] [lindex $lines 5]
+} -result {{meas tran vcmp_settled find v(xcore.vcmp) at=0} {meas tran vcmp_0 find v(xcore.vcmp) at=1140.6250n} {echo vcmp_1 = $&vcmp_1}}
+
+test run_sequence-1 {a case with a mode other than 0 or 1 fails before any simulation} -body {
+  set ::env(SIGNOFF_DIR) [temporaryDirectory]
+  set ::env(SIGNOFF_VREF) 1.2
+  converter::run_sequence modes 1 {{64 44} {512 500 2}}
+} -returnCodes error -result {case '512 500 2' has mode '2', not 0 or 1}
+
+# CONTROLLER LOADING
+test deck_text-1 {d_cosim gets the controller's file name alone, which survives lowercasing} -body {
+  set ::env(SIGNOFF_HEADER) header.spice
+  set ::env(SIGNOFF_NETLIST) cells.spice
+  set pins [converter::bus_pins sp 10 {0} {64}]
+  dict set pins mode 1.8
+  foreach bit {2 1 0} { dict set pins navg$bit 0 }
+  set text [converter::deck_text /Work/Run/controller_cosim.vvp 0 $pins 100 {}]
+  regexp -line {^\.model controller_model .*$} $text line
+  set line
+} -result {.model controller_model d_cosim simulation="ivlng" sim_args=["controller_cosim.vvp"]}
+
+test run_ngspice-1 {a controller that does not load fails the run} -body {
+  set folder [file join [temporaryDirectory] Cosim_Load]
+  file mkdir $folder
+  set channel [open [file join $folder load.sp] w]
+  puts $channel "* controller load test
+vclk clk 0 pulse(0 1.8 0 0.2n 0.2n 15n 31.25n)
+abridge \[clk\] \[d_clk\] bridge_in
+.model bridge_in adc_bridge in_low=0.9 in_high=0.9
+acontroller \[d_clk\] \[d_out\] controller_model
+.model controller_model d_cosim simulation=\"ivlng\" sim_args=\[\"missing_controller.vvp\"\]
+.control
+tran 1n 20n
+quit
+.endc
+.end"
+  close $channel
+  converter::run_ngspice [file join $folder load.sp] [file join $folder load.log]
+} -cleanup {
+  file delete -force [file join [temporaryDirectory] Cosim_Load]
+} -returnCodes error -match glob -result {the controller did not load: *}
+
 # SCHEDULE
 test pwl-1 {a stepped waveform holds each level from its start} -body {
   converter::pwl {0 10 20} {0 1.2 0.6} 1.0

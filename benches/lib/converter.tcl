@@ -238,7 +238,7 @@ proc converter::run_ngspice {deck log} {
   set folder [file dirname $deck]
   set here [pwd]
   cd $folder
-  set status [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
+  set status [catch {exec ngspice -b [file tail $deck] < /dev/null > $log 2>@1} message]
   cd $here
   if {$status} {
     error "ngspice failed on $deck: $message (see $log)"
@@ -249,6 +249,13 @@ proc converter::run_ngspice {deck log} {
   foreach pattern {{^Error} {simulation\(s\) aborted} {Timestep too small} {doAnalyses: }} {
     if {[regexp -line -- $pattern $text line]} {
       error "ngspice reported '$line' on $deck (see $log)"
+    }
+  }
+
+  # d_cosim only warns when the controller fails to load, and the run goes on without it
+  foreach pattern {{mismatched XSPICE/co-simulator} {Unable to open input file} {[^ ]*\.vvp: No such file}} {
+    if {[regexp -line -- $pattern $text line]} {
+      error "the controller did not load: '[string trim $line]' on $deck (see $log)"
     }
   }
 }
@@ -313,7 +320,8 @@ proc converter::deck_text {vvp vin_pwl pins stop_ns measures} {
   set digital_out {}
   foreach node $outputs { lappend digital_out d_$node }
   lappend lines "acontroller \[[join $digital_in { }]\] \[[join $digital_out { }]\] controller_model"
-  lappend lines ".model controller_model d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]"
+  # ngspice lowercases the deck, so the compiled controller is named relative to the run folder
+  lappend lines ".model controller_model d_cosim simulation=\"ivlng\" sim_args=\[\"[file tail $vvp]\"\]"
   set analog_out [list strobe sel_hi sel_lo connect track r2 r1 r0 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0]
   set digital_drive {}
   foreach node $analog_out { lappend digital_drive d_$node }
@@ -326,11 +334,12 @@ proc converter::deck_text {vvp vin_pwl pins stop_ns measures} {
   lappend lines "+ r2 r1 r0 strobe decision vref avdd 0 adc_core"
   lappend lines ""
   lappend lines ".control"
-  lappend lines "save vavdd#branch vvref#branch"
+  lappend lines "save vavdd#branch vvref#branch v(xcore.vcmp)"
   lappend lines [format "tran 0.1n %.4fn 0 0.5n%s" $stop_ns $initial]
   foreach measure $measures {
     lappend lines $measure
   }
+  lappend lines "quit"
   lappend lines ".endc"
   lappend lines ".end"
   return [join $lines \n]
@@ -351,52 +360,60 @@ proc converter::bus_pins {prefix width starts_ns values} {
 
 # SEQUENCE
 
-# Runs calibration at N = 1 and then one conversion per case, each case a list {setpoint input_lsb}, in
-# window (mode 1) or full-range (mode 0) conversions. Returns the paired results, the inputs in volts,
-# the calibration event, the simulation log and the time span of the conversions.
-proc converter::run_sequence {name mode cases measures_for_span} {
+# Runs calibration at N = 1 and then one conversion per case. Each case is a list {setpoint input_lsb} or
+# {setpoint input_lsb mode}, where mode 1 is a window conversion and 0 full range; a case without its own
+# mode takes $mode. $measures is a command prefix, called with the list of conversion start times and the
+# span of the conversions in ns, that returns the deck's measure lines. Returns the paired results, the
+# inputs in volts, the calibration event, the simulation log and the start times.
+proc converter::run_sequence {name mode cases {measures {}}} {
   variable period_ns
   variable root
   set folder $::env(SIGNOFF_DIR)
   set vref $::env(SIGNOFF_VREF)
-  set cycles [expr {$mode ? 9 : 15}]
 
-  # The set-point changes half a cycle before the edge that takes it, and VIN steps just after that
-  # edge, while tracking.
+  # The set-point and mode change half a cycle before the edge that takes them, and VIN steps just
+  # after that edge, while tracking.
   set first [expr {[first_conversion_cycle 0] * $period_ns}]
-  set setpoint_starts {0}
-  set setpoints [list [expr {int([lindex $cases 0 0])}]]
-  set vin_starts {0}
+  set start $first
+  set pin_starts {}
+  set setpoints {}
+  set modes {}
+  set vin_starts {}
   set inputs_v {}
+  set starts {}
   set expected_samples {}
   set expected_setpoints {}
-  set index 0
   foreach row $cases {
-    lassign $row setpoint input
-    set start [expr {$first + $cycles * $index * $period_ns}]
-    if {$index > 0} {
-      lappend setpoint_starts [expr {$start - $period_ns / 2.0}]
-      lappend setpoints [expr {int($setpoint)}]
-      lappend vin_starts [expr {$start + 1.0}]
+    lassign $row setpoint input case_mode
+    if {$case_mode eq ""} {
+      set case_mode $mode
     }
+    if {$case_mode ni {0 1}} {
+      error "case '$row' has mode '$case_mode', not 0 or 1"
+    }
+    lappend pin_starts [expr {[llength $starts] ? $start - $period_ns / 2.0 : 0}]
+    lappend vin_starts [expr {[llength $starts] ? $start + 1.0 : 0}]
+    lappend setpoints [expr {int($setpoint)}]
+    lappend modes [expr {$case_mode ? 1.8 : 0.0}]
     lappend inputs_v [expr {$input * $vref / 1024.0}]
+    lappend starts $start
     lappend expected_samples [expr {$start + 2.5 * $period_ns}]
-    lappend expected_setpoints [expr {$mode ? int($setpoint) : ""}]
-    incr index
+    lappend expected_setpoints [expr {$case_mode ? int($setpoint) : ""}]
+    set start [expr {$start + ($case_mode ? 9 : 15) * $period_ns}]
   }
-  set last [expr {$first + $cycles * [llength $cases] * $period_ns}]
+  set last $start
   set stop [expr {$last + 3 * $period_ns}]
 
-  set pins [bus_pins sp 10 $setpoint_starts $setpoints]
-  dict set pins mode [expr {$mode ? "1.8" : "0"}]
+  set pins [bus_pins sp 10 $pin_starts $setpoints]
+  dict set pins mode [pwl $pin_starts $modes 0.2]
   foreach bit {2 1 0} { dict set pins navg$bit "0" }
 
   write_spiceinit $folder
   set vvp [compile_controller $root $folder]
   set deck [file join $folder $name.sp]
+  set measure_lines [expr {[llength $measures] ? [{*}$measures $starts $first $last] : {}}]
   set channel [open $deck w]
-  set measures [string map [list @FROM@ [format %.4fn $first] @TO@ [format %.4fn $last]] $measures_for_span]
-  puts $channel [deck_text $vvp [pwl $vin_starts $inputs_v 1.0] $pins $stop $measures]
+  puts $channel [deck_text $vvp [pwl $vin_starts $inputs_v 1.0] $pins $stop $measure_lines]
   close $channel
   set log [file join $folder $name.log]
   run_ngspice $deck $log
@@ -405,11 +422,42 @@ proc converter::run_sequence {name mode cases measures_for_span} {
   set results [pair_codes $events]
   check_schedule $results $expected_samples $expected_setpoints
   set codes {}
+  set overs {}
   foreach result [lrange $results 0 [expr {[llength $cases] - 1}]] {
     lappend codes [dict get $result code]
+    lappend overs [dict get $result over]
   }
-  return [dict create codes $codes inputs_v $inputs_v log $log \
+  return [dict create codes $codes overs $overs inputs_v $inputs_v log $log starts $starts \
     calibration [lsearch -inline -index 1 $events cal_done]]
+}
+
+# Strobe instants of the given decisions of each conversion. Decision k is strobed by the falling clock
+# edge of cycle k + 2, counted from the rising edge that starts the conversion.
+proc converter::decision_strobes {starts decisions} {
+  variable period_ns
+  set times {}
+  foreach start $starts {
+    foreach decision $decisions {
+      if {$decision < 1} {
+        error "decision $decision does not exist; the first is 1"
+      }
+      lappend times [expr {$start + ($decision + 2.5) * $period_ns}]
+    }
+  }
+  return $times
+}
+
+# Measure lines for VCMP at each of $times, and at the operating point, where the converter is idle and
+# VCMP has its settled value.
+proc converter::vcmp_measures {times} {
+  set lines [list "meas tran vcmp_settled find v(xcore.vcmp) at=0" "echo vcmp_settled = \$&vcmp_settled"]
+  set index 0
+  foreach time $times {
+    lappend lines [format "meas tran vcmp_%d find v(xcore.vcmp) at=%.4fn" $index $time]
+    lappend lines "echo vcmp_$index = \$&vcmp_$index"
+    incr index
+  }
+  return $lines
 }
 
 # Offset before calibration, cOS / (1 + cG), in LSB, from the calibration event.
@@ -422,16 +470,17 @@ proc converter::raw_offset {calibration} {
   return [expr {($mean_lo - 128.0 * $gain) / $gain}]
 }
 
-# Window conversions of the case file after calibration, with a line per code. Returns the errors and
-# the calibration event.
-proc converter::window_codes {name} {
+# Window conversions of the case file after calibration, with a line per code. $measures is passed to
+# run_sequence. Returns the errors, the calibration event, the log and the conversion start times.
+proc converter::window_codes {name {measures {}}} {
   variable root
   set cases [read_cases [file join $root tests cases window_inputs.txt] 2]
-  set run [run_sequence $name 1 $cases {}]
+  set run [run_sequence $name 1 $cases $measures]
   set errors [code_errors [dict get $run codes] [dict get $run inputs_v] $::env(SIGNOFF_VREF)]
   foreach row $cases code [dict get $run codes] error $errors {
     puts [format "setpoint %4d input %7.2f LSB code %4d error %+6.2f LSB" \
       [expr {int([lindex $row 0])}] [lindex $row 1] $code $error]
   }
-  return [dict create errors $errors calibration [dict get $run calibration]]
+  return [dict create errors $errors calibration [dict get $run calibration] log [dict get $run log] \
+    starts [dict get $run starts]]
 }
