@@ -1,6 +1,7 @@
 # tupwin: build, converter run at typical, and the checks that CI runs
 
-SIGNOFF_CONFIG := signoff/tupwin.toml
+SIGNOFF_CONFIG  := signoff/tupwin.toml
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VERILOG        := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 BUILD          := build
 export TMPDIR  ?= /tmp
@@ -9,10 +10,9 @@ export TMPDIR  ?= /tmp
 
 # A calibrated window sequence at typical, codes against their ideal values
 all: build
-	signoff sim $(SIGNOFF_CONFIG) adc_window --corner tt --samples 0
-	@grep -E '^setpoint' $(BUILD)/signoff/tupwin.sim.adc_window/spec/adc_window/tt/command.log
+	tclsh benches/window_run.tcl $(BUILD)/window
 
-build: rtl synth
+build: rtl synth layout
 
 # Controller for ngspice's d_cosim, with the kit's clock-gate model
 rtl: $(BUILD)/rtl/controller_cosim.vvp
@@ -22,6 +22,22 @@ $(BUILD)/rtl/controller_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv
 	iverilog -g2012 -DFUNCTIONAL -s controller_cosim -o $@ \
 	  $(VERILOG)/primitives.v $(VERILOG)/sky130_fd_sc_hd.v $^ > $(BUILD)/rtl/iverilog.log 2>&1 \
 	  || (cat $(BUILD)/rtl/iverilog.log; exit 1)
+
+# DAC array and drivers drawn by Magic from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: $(BUILD)/layout/cdac_array.gds
+
+$(BUILD)/layout/cdac_array.gds: layout/cdac_array.tcl
+	mkdir -p $(BUILD)
+	$(MAGIC) layout/cdac_array.tcl < /dev/null > $(BUILD)/layout.log 2>&1
+	@test -f $@ || (tail -20 $(BUILD)/layout.log; exit 1)
+
+# doc/cdac_array.png from the drawn array (KLayout in batch)
+.PHONY: layout_plot
+layout_plot: layout
+	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r doc/cdac_array_png.py
 
 synth: $(BUILD)/synth/controller.v
 
@@ -41,6 +57,16 @@ plots: build
 unit:
 	tclsh tests/run.tcl
 
+# The sample_switch bench on the bootstrapped switch and two transmission gates, into doc/sample_switch_tg.md
+.PHONY: tg-compare
+tg-compare:
+	tclsh tests/cases/sample_switch_tg.tcl
+
+# Each block's shortest bench at the corner crossings and the open converter cases, into doc/crossings.md
+.PHONY: crossings
+crossings:
+	tclsh flow/crossings.tcl
+
 signoff: build
 	signoff run $(SIGNOFF_CONFIG)
 
@@ -50,7 +76,8 @@ pending:
 
 # What CI runs
 test: build unit
-	status=0; signoff run $(SIGNOFF_CONFIG) || status=$$?; \
+	status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -1,16 +1,16 @@
-* tupwin analog core: the five leaf blocks wired as in the converter
+* tupwin analog core: the six leaf blocks wired as in the converter
 
 .subckt adc_core vin vcal_lo vcal_hi ibias sel_lo sel_hi track connect
 + b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 r2 r1 r0 strobe decision vref avdd vss
 
 * SAMPLING AND DAC
-xswitch vin vcal_lo vcal_hi sel_lo sel_hi track connect vs top cmp_in vcmp avdd vss sample_switch
+xswitch vin vcal_lo vcal_hi sel_lo sel_hi track connect vs top cmp_in vrst avdd vss sample_switch
 xarray b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 top top_lsb rbot2 rbot1 rbot0 vref vss cdac_array
-xrange r2 r1 r0 track vs rbot2 rbot1 rbot0 top_lsb vref vss cdac_switches
+xrange r2 r1 r0 track vs rbot2 rbot1 rbot0 top_lsb vref avdd vss cdac_switches
 
 * COMPARATOR
 xpreamp cmp_in vcmp outp outn vbn1 vbn2 vcas avdd vss preamp
-xbias ibias vref vbn1 vbn2 vcas vcmp avdd vss replica_bias
+xbias ibias vref vbn1 vbn2 vcas vcmp vrst avdd vss replica_bias
 xlatch outp outn strobe decision avdd vss latch
 
 * WIRE LOADS BETWEEN BLOCKS (estimates)
@@ -18,6 +18,7 @@ cw_vs vs vss 10f
 cw_top top vss 4f
 cw_cmp_in cmp_in vss 4f
 cw_vcmp vcmp vss 8f
+cw_vrst vrst vss 6f
 cw_outp outp vss 3f
 cw_outn outn vss 3f
 cw_vbn1 vbn1 vss 6f

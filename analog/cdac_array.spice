@@ -102,23 +102,4 @@ xnd1 bot1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xpd0 bot0 b0 vref vref sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnd0 bot0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* WIRE LOADS (estimates)
-* top: bridge bottom plate over the substrate and the top-plate routing across the upper array
-ctop top vss 35f
-* top_lsb: top-plate routing across the lower array
-ctop_lsb top_lsb vss 6f
-cbot9 bot9 vss 35f
-cbot8 bot8 vss 19f
-cbot7 bot7 vss 11f
-cbot6 bot6 vss 7f
-cbot5 bot5 vss 5f
-cbot4 bot4 vss 35f
-cbot3 bot3 vss 19f
-cbot2 bot2 vss 11f
-cbot1 bot1 vss 7f
-cbot0 bot0 vss 5f
-crbot2 rbot2 vss 5f
-crbot1 rbot1 vss 5f
-crbot0 rbot0 vss 5f
-
 .ends cdac_array

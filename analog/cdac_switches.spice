@@ -1,28 +1,33 @@
-.subckt cdac_switches r2 r1 r0 track vs rbot2 rbot1 rbot0 top_lsb vref vss
+.subckt cdac_switches r2 r1 r0 track vs rbot2 rbot1 rbot0 top_lsb vref avdd vss
 
 * RANGE BOTTOMS
 * Each bottom plate follows vs through an lvt switch while tracking, and is driven from r[k] by a tri-state
-* inverter afterwards. The switch gates swing only to VREF, so the PMOS is off at zero gate drive and its
+* inverter afterwards. The PMOS gate swings only to VREF, so the PMOS is off at zero gate drive and its
 * 0.5 um channel holds the leakage from VREF into vs to about 0.5 uA a switch at ff, 85 C (3 uA at 0.35 um).
-* Both halves are weak near 0.6 V at ss, -20 C, where the widths keep the switch near 100 kohm (9 ns on one unit).
-xnsw2 rbot2 sw vs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The NMOS gate swings to AVDD through a level shifter: with a gate at VREF the NMOS stopped conducting near
+* 0.65 V at ss, -20 C, where the PMOS is still weak, and the range bottoms trailed vs there.
+xnsw2 rbot2 nsw vs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpsw2 rbot2 sw_b vs vref sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpen2 rbot2 en_b rup2 vref sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdr2 rup2 r2 vref vref sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnen2 rbot2 en rdn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndr2 rdn2 r2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnsw1 rbot1 sw vs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnsw1 rbot1 nsw vs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpsw1 rbot1 sw_b vs vref sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpen1 rbot1 en_b rup1 vref sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdr1 rup1 r1 vref vref sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnen1 rbot1 en rdn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndr1 rdn1 r1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnsw0 rbot0 sw vs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnsw0 rbot0 nsw vs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpsw0 rbot0 sw_b vs vref sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpen0 rbot0 en_b rup0 vref sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdr0 rup0 r0 vref vref sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnen0 rbot0 en rdn0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndr0 rdn0 r0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Dummy on vs, half the width of the three NMOS halves, with the opposite gate: it takes back the channel
+* charge that they release into vs when tracking ends. Without it vs dips about 60 mV below ground at
+* VIN = 0, ff, 85 C, which takes the mux PMOS junctions to 1.95 V.
+xnsd vs nsw_b vs vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * TOP_LSB PARKING
 * Held at VREF while tracking, where the lower bits are clear. Its gate rises only to VREF, where an lvt
@@ -56,6 +61,18 @@ xnnb nand_mid t6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xpsi sw sw_b vref vref sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnsi sw sw_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* nsw, nsw_b: sw and sw_b on AVDD for the NMOS halves and the dummy. A cross-coupled level shifter whose
+* inputs swing to VREF, then an AVDD inverter on each side. The shifter's NMOS are wide and its PMOS long,
+* so a 1.2 V input wins at ss, -20 C and 1.71 V.
+xnls_a ls_b sw vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnls_b ls sw_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpls_a ls_b ls avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpls_b ls ls_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpnh nsw ls_b avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnnh nsw ls_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpnl nsw_b ls avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnnl nsw_b ls vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * en = nor(track, t6)
 xpoa nor_mid track vref vref sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpob en t6 nor_mid vref sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -81,6 +98,10 @@ cnand_mid nand_mid vss 0.5f
 cnor_mid nor_mid vss 0.5f
 csw sw vss 4f
 csw_b sw_b vss 4f
+cls ls vss 1f
+cls_b ls_b vss 1f
+cnsw nsw vss 4f
+cnsw_b nsw_b vss 2f
 cen en vss 4f
 cen_b en_b vss 4f
 

@@ -1,4 +1,4 @@
-.subckt replica_bias ibias vref vbn1 vbn2 vcas vcmp avdd vss
+.subckt replica_bias ibias vref vbn1 vbn2 vcas vcmp vrst avdd vss
 
 * IBIAS MIRROR
 XMib ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode
@@ -44,7 +44,24 @@ XRvt vref vcmp vss sky130_fd_pr__res_high_po w=0.5 l=49 $ four 33 kohm units, 9 
 XRvb1 vcmp vcmp_1 vss sky130_fd_pr__res_high_po w=0.5 l=49
 XRvb2 vcmp_1 vcmp_2 vss sky130_fd_pr__res_high_po w=0.5 l=49
 XRvb3 vcmp_2 vss vss sky130_fd_pr__res_high_po w=0.5 l=49
-XCvcmp vcmp vss sky130_fd_pr__cap_mim_m3_1 w=27 l=28 $ 1.5 pF, 38 ns with the divider, settled within 0.4 us of power-up
+* A compensated divider: the capacitors split VREF in the same 3 to 1 ratio as the resistors, so vcmp
+* follows a DAC step on VREF at once, as the array does, and the comparison stays ratiometric at every
+* strobe. A plain capacitor to ground would low-pass vcmp and leave it lagging VREF by up to 0.3 mV at
+* the window decisions. The lower capacitor is 40 fF short of a third of the upper one for the gates and
+* wiring on vcmp.
+XCvcmp_top vref vcmp sky130_fd_pr__cap_mim_m3_1 w=27 l=28 $ 1.5 pF, holds vcmp against the preamplifier's kickback with the lower one
+XCvcmp_bottom vcmp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15.3 $ 0.46 pF
+
+* RESET LEVEL DIVIDER
+* The same divider again, for the reset of cmp_in alone. At the end of a conversion top moves to the
+* tracking word's level before the iso switch has opened, and the reset switch then returns that charge
+* here and not into vcmp, which the preamplifier compares against. The two outputs differ only by
+* resistor mismatch, which calibration removes with the rest of the offset.
+XRrt vref vrst vss sky130_fd_pr__res_high_po w=0.5 l=49 $ same units as the vcmp divider, 9 uA from VREF
+XRrb1 vrst vrst_1 vss sky130_fd_pr__res_high_po w=0.5 l=49
+XRrb2 vrst_1 vrst_2 vss sky130_fd_pr__res_high_po w=0.5 l=49
+XRrb3 vrst_2 vss vss sky130_fd_pr__res_high_po w=0.5 l=49
+XCvrst vrst vss sky130_fd_pr__cap_mim_m3_1 w=27 l=28 $ 1.5 pF, a dump of 40 fC recovers to a few mV before the next connect
 
 * WIRE LOADS (estimates)
 Camp_tail amp_tail vss 1f
@@ -59,5 +76,7 @@ Creplica_4 replica_4 vss 0.5f
 Creplica_5 replica_5 vss 0.5f
 Cvcmp_1 vcmp_1 vss 0.5f
 Cvcmp_2 vcmp_2 vss 0.5f
+Cvrst_1 vrst_1 vss 0.5f
+Cvrst_2 vrst_2 vss 0.5f
 
 .ends replica_bias

@@ -16,7 +16,7 @@ Iloop 0 vbn1 dc 0 ac 0
 
 * BIAS WITH ITS PREAMP LOAD
 * The preamp inputs get their own quiet level, so vcmp reaches vbn1 only through the loop.
-Xbias ibias vref vbn1 vbn2 vcas vcmp avdd 0 replica_bias
+Xbias ibias vref vbn1 vbn2 vcas vcmp vrst avdd 0 replica_bias
 Vinput input 0 {0.75*vref}
 Xpreamp input input outp outn vbn1 vbn2 vcas avdd 0 preamp
 Cload_outp outp 0 15f

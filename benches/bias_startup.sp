@@ -9,7 +9,7 @@ Ibias avdd ibias pwl(0 0 200n 10u)
 Rbias avdd ibias 100meg
 
 * BIAS WITH ITS PREAMP LOAD
-Xbias ibias vref vbn1 vbn2 vcas vcmp avdd 0 replica_bias
+Xbias ibias vref vbn1 vbn2 vcas vcmp vrst avdd 0 replica_bias
 Xpreamp vcmp vcmp outp outn vbn1 vbn2 vcas avdd 0 preamp
 Cload_outp outp 0 15f
 Cload_outn outn 0 15f

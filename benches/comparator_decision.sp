@@ -52,13 +52,13 @@ Vstrobe strobe_source 0 PULSE(0 {dvdd} 15.625n 200p 200p 15.425n 31.25n)
 Rstrobe strobe_source strobe 50
 
 * CONVERTER FRONT END
-Xswitch vin vcal_lo vcal_hi sel_lo sel_hi track connect vs top cmp_in vcmp avdd 0 sample_switch
+Xswitch vin vcal_lo vcal_hi sel_lo sel_hi track connect vs top cmp_in vrst avdd 0 sample_switch
 Xarray b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 top top_lsb rbot2 rbot1 rbot0 vref 0 cdac_array
-Xrange r2 r1 r0 track vs rbot2 rbot1 rbot0 top_lsb vref 0 cdac_switches
+Xrange r2 r1 r0 track vs rbot2 rbot1 rbot0 top_lsb vref avdd 0 cdac_switches
 
 * COMPARATOR
 Xpreamp cmp_in vcmp outp outn vbn1 vbn2 vcas avdd 0 preamp
-Xbias ibias vref vbn1 vbn2 vcas vcmp avdd 0 replica_bias
+Xbias ibias vref vbn1 vbn2 vcas vcmp vrst avdd 0 replica_bias
 Xlatch outp outn strobe q avdd 0 latch
 Cq q 0 5f
 
@@ -67,6 +67,7 @@ Cw_vs vs 0 10f
 Cw_top top 0 4f
 Cw_cmp_in cmp_in 0 4f
 Cw_vcmp vcmp 0 8f
+Cw_vrst vrst 0 6f
 Cw_outp outp 0 3f
 Cw_outn outn 0 3f
 Cw_vbn1 vbn1 0 6f

@@ -22,7 +22,7 @@ Rstrobe strobe_source strobe 50
 
 * COMPARATOR
 Xpreamp cmp_in vcmp outp outn vbn1 vbn2 vcas avdd 0 preamp
-Xbias ibias vref vbn1 vbn2 vcas vcmp avdd 0 replica_bias
+Xbias ibias vref vbn1 vbn2 vcas vcmp vrst avdd 0 replica_bias
 Xlatch outp outn strobe q avdd 0 latch
 Cq q 0 5f
 

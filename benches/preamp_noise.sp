@@ -13,7 +13,7 @@ Vinput inp vcmp dc 0 ac 1
 
 * PREAMP, BIAS AND LATCH LOAD
 Xpreamp inp vcmp outp outn vbn1 vbn2 vcas avdd 0 preamp
-Xbias ibias vref vbn1 vbn2 vcas vcmp avdd 0 replica_bias
+Xbias ibias vref vbn1 vbn2 vcas vcmp vrst avdd 0 replica_bias
 Xlatch outp outn strobe q avdd 0 latch
 Vstrobe strobe 0 0
 Cq q 0 5f

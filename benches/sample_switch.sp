@@ -2,7 +2,7 @@ sample switch on-resistance, injection, tracking, hold droop and static linearit
 
 * CASE PARAMETERS
 .param vin_dc=0 vin_step=0 t_step=1u t_rise=1n t_fall=1u t_r0=1u t_conn=1u t_word=1u
-.param i_test=0 t_test=1u
+.param i_test=0 t_test=1u i_q=0 t_q=1u
 .param bit9=1 bit8=1 bit7=0 bit6=0 bit5=1 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 
 * SUPPLIES
@@ -23,7 +23,7 @@ rcal_hi cal_hi_src vcal_hi 2k
 * VCMP AND THE PREAMPLIFIER INPUT FROM THE REAL BIAS AND PREAMP
 ibias avdd ibias 10u
 ribias avdd ibias 100meg
-xbias ibias vref vbn1 vbn2 vcas vcmp avdd 0 replica_bias
+xbias ibias vref vbn1 vbn2 vcas vcmp vrst avdd 0 replica_bias
 xpreamp cmp_in vcmp outp outn vbn1 vbn2 vcas avdd 0 preamp
 coutp outp 0 15f
 coutn outn 0 15f
@@ -65,18 +65,25 @@ rsel_lo low_src sel_lo 50
 rsel_hi low_src sel_hi 50
 
 * DEVICE UNDER TEST
-xswitch vin vcal_lo vcal_hi sel_lo sel_hi track connect vs top cmp_in vcmp avdd 0 sample_switch
+xswitch vin vcal_lo vcal_hi sel_lo sel_hi track connect vs top cmp_in vrst avdd 0 sample_switch
 xarray b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 top top_lsb rbot2 rbot1 rbot0 vref 0 cdac_array
-xrange r2 r1 r0 track vs rbot2 rbot1 rbot0 top_lsb vref 0 cdac_switches
+xrange r2 r1 r0 track vs rbot2 rbot1 rbot0 top_lsb vref avdd 0 cdac_switches
 
 * LOADS
 * preamplifier input and the wiring between blocks (estimates)
 cw_vs vs 0 10f
 cw_top top 0 4f
 cw_cmp_in cmp_in 0 4f
+cw_vrst vrst 0 6f
+cw_rbot2 rbot2 0 5f
+cw_rbot1 rbot1 0 5f
+cw_rbot0 rbot0 0 5f
 
 * Test current into top for the on-resistance, zero elsewhere
 iprobe 0 top pwl(0 0 {t_test} 0 {t_test+200p} {i_test})
+
+* Known charge into top for its capacitance: i_q for 10.2 ns in all, counting half of each edge
+iq 0 top pwl(0 0 {t_q} 0 {t_q+200p} {i_q} {t_q+10.2n} {i_q} {t_q+10.4n} 0)
 
 .control
 set lsb = 1.171875e-3
@@ -120,25 +127,33 @@ alterparam t_test = 1u
 
 * INJECTION AT THE SAMPLING EDGE
 * The top plate moves by the injected charge plus the range bottoms stepping from VIN to VREF. A later
-* step of one range bottom from VREF to ground measures that coupling and the node capacitance.
+* step of one range bottom from VREF to ground measures that coupling, and a known charge from iq then
+* gives the node capacitance. The coarse points span the input range and the fine ones, 25 mV apart,
+* cover the band near 0.8 V where the boost charge was once shared.
 set q_min = 1e9
 set q_max = -1e9
+set fine_count = 0
+set step_max = 0
+set bend_max = 0
 alterparam t_fall = 60n
 alterparam t_r0 = 69n
-foreach vv 0.0 0.2 0.4 0.6 0.8 0.95 1.2
+alterparam t_q = 75n
+alterparam i_q = 2u
+foreach vv 0.0 0.2 0.4 0.6 0.625 0.65 0.675 0.7 0.725 0.75 0.775 0.8 0.825 0.85 0.875 0.9 0.925 0.95 0.975 1.0 1.2
   alterparam vin_dc = $vv
   reset
-  tran 10p 75n
+  tran 10p 88n
   meas tran v_before find v(top) at=59.9n
   meas tran v_after find v(top) at=68.9n
   meas tran v_range find v(top) at=74.9n
+  meas tran v_charged find v(top) at=87.5n
   meas tran v_ref find v(vref) at=68.9n
   let k_unit = (v_after - v_range) / v_ref
-  let c_top = @c.xarray.xcr0_1.c1[capacitance] / k_unit
+  let c_top = 2u * 10.2n / (v_charged - v_range)
   let q = (v_after - v_before - 3 * k_unit * (v_ref - $vv)) * c_top * 1e15
   let ip = floor($vv + 1e-9)
-  let fr = floor(($vv - ip)*100 + 0.5)
-  if fr - 10*floor(fr/10) = 0
+  let fr = floor(($vv - ip)*1000 + 0.5)
+  while fr > 0 and fr - 10*floor(fr/10) = 0
     let fr = fr / 10
   end
   echo qinj_fc_{$&ip}p{$&fr} = $&q
@@ -150,9 +165,35 @@ foreach vv 0.0 0.2 0.4 0.6 0.8 0.95 1.2
   if q > $q_max
     set q_max = $&q
   end
+  if $vv > 0.599 and $vv < 1.001
+    if $fine_count > 0
+      let step = q - ($q_previous)
+      if abs(step) > $step_max
+        let step_abs = abs(step)
+        set step_max = $&step_abs
+      end
+      if $fine_count > 1
+        let bend = abs(step - ($step_previous))
+        if bend > $bend_max
+          set bend_max = $&bend
+        end
+      end
+      set step_previous = $&step
+    end
+    set q_previous = $&q
+    let count = $fine_count + 1
+    set fine_count = $&count
+  end
 end
 let span = $q_max - $q_min
 echo qinj_span_fc = $&span
+
+* Largest step and largest bend between neighbouring fine points
+echo qinj_fine_points = $fine_count
+echo qinj_fine_step_max_fc = $step_max
+echo qinj_fine_bend_max_fc = $bend_max
+alterparam i_q = 0
+alterparam t_q = 1u
 
 * TRACKING A FULL-SCALE STEP
 * VIN jumps as tracking starts and top is read 78 ns later, at the sampling edge.
@@ -238,4 +279,20 @@ meas tran v_start find v(top) at=135n
 meas tran v_stop find v(top) at=535n
 let droop = abs(v_stop - v_start) / $step_mean
 echo hold_droop_lsb = $&droop
+
+* HOLD DROOP BELOW GROUND
+* Inputs a little below ground with word 0, the nearest word to them.
+foreach k 0 1 2 3 4 5 6 7 8 9
+  alterparam bit{$k} = 0
+end
+foreach vv 0.05 0.1
+  alterparam vin_dc = -$vv
+  reset
+  tran 50p 540n
+  meas tran v_start find v(top) at=135n
+  meas tran v_stop find v(top) at=535n
+  let droop = abs(v_stop - v_start) / $step_mean
+  let millivolts = floor($vv * 1000 + 0.5)
+  echo hold_droop_m{$&millivolts}mv_lsb = $&droop
+end
 .endc

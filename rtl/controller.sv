@@ -94,10 +94,6 @@ module controller #(
   logic               track_rise, track_fall, strobe_enable;
   logic               divide_pending, divide_start;
   logic               conversion_end;
-  logic [9:0]         dac_word;       // DAC bits as registered on rising edges
-  logic [2:0]         rng_word;
-  logic               park_pending;   // the conversion ended at the last rising edge
-  logic               park;           // DAC at the tracking word ahead of its register
 
   logic [3:0]         last_cycle;
   logic [3:0]         decision_index;
@@ -179,8 +175,7 @@ module controller #(
       conv_setpoint  <= '0;
       word           <= 13'(TRACK_WORD);
       start_word     <= 13'(FULL_START);
-      {rng_word, dac_word} <= dac_map(13'(TRACK_WORD));
-      park_pending   <= 1'b0;
+      {rng, dac}     <= dac_map(13'(TRACK_WORD));
       track_rise     <= 1'b0;
       connect        <= 1'b0;
       strobe_enable  <= 1'b0;
@@ -196,9 +191,6 @@ module controller #(
       divide_start <= 1'b0;
       result_ready <= 1'b0;
       track_rise   <= 1'b0;
-      park_pending <= 1'b0;
-      if (park_pending)
-        {rng_word, dac_word} <= dac_map(13'(TRACK_WORD));
 
       case (phase)
         WAITING: begin
@@ -230,19 +222,20 @@ module controller #(
             connect       <= 1'b1;
             strobe_enable <= 1'b1;
             word          <= start_word;
-            {rng_word, dac_word} <= dac_map(start_word);
+            {rng, dac}    <= dac_map(start_word);
             cycle         <= cycle + 4'd1;
           end else if (cycle > 4'd2 && cycle < last_cycle) begin
             word       <= decision ? word_up : word_down;
-            {rng_word, dac_word} <= dac_map(decision ? word_up : word_down);
+            {rng, dac} <= dac_map(decision ? word_up : word_down);
             cycle      <= cycle + 4'd1;
           end else if (cycle == last_cycle) begin
-            // The conversion ends; this edge starts cycle 0 of the next one. The DAC keeps the last
-            // word until the iso switch has opened, and park returns it half a cycle later.
+            // The conversion ends; this edge starts cycle 0 of the next one. The DAC returns to the
+            // tracking word at once, while the sample switch waits for the iso switch to open, so top
+            // floats back to its held level and never reaches vs or a junction below ground.
             connect       <= 1'b0;
             strobe_enable <= 1'b0;
             word          <= 13'(TRACK_WORD);
-            park_pending  <= 1'b1;
+            {rng, dac}    <= dac_map(13'(TRACK_WORD));
             cycle         <= '0;
             raw           <= raw_next;
             result_edge   <= raw_at_edge;
@@ -296,20 +289,13 @@ module controller #(
     end
   end
 
-  // Tracking ends on the falling edge of cycle 2, half a cycle before connect. The DAC returns to the
-  // tracking word on the falling edge after a conversion ends, once the iso switch is open, so that
-  // top cannot pull cmp_in and VCMP.
+  // Tracking ends on the falling edge of cycle 2, half a cycle before connect
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n)
       track_fall <= 1'b0;
-      park       <= 1'b0;
-    end else begin
+    else
       track_fall <= (phase == CONVERTING) && (cycle <= 4'd1);
-      park       <= park_pending;
-    end
   end
-
-  assign {rng, dac} = park ? dac_map(13'(TRACK_WORD)) : {rng_word, dac_word};
 
   assign track = track_rise | track_fall;
 

@@ -212,6 +212,18 @@ test deck_text-1 {d_cosim gets the controller's file name alone, which survives 
   set line
 } -result {.model controller_model d_cosim simulation="ivlng" sim_args=["controller_cosim.vvp"]}
 
+test run_ngspice-2 {a controller whose name does not survive lowercasing fails before ngspice starts} -body {
+  set folder [file join [temporaryDirectory] Cosim_Case]
+  file mkdir $folder
+  close [open [file join $folder Controller.vvp] w]
+  set channel [open [file join $folder case.sp] w]
+  puts $channel "* controller name test\n.model controller_model d_cosim simulation=\"ivlng\" sim_args=\[\"Controller.vvp\"\]\n.end"
+  close $channel
+  converter::run_ngspice [file join $folder case.sp] [file join $folder case.log]
+} -cleanup {
+  file delete -force [file join [temporaryDirectory] Cosim_Case]
+} -returnCodes error -match glob -result {the controller did not load: 'controller.vvp' is not readable*}
+
 test run_ngspice-1 {a controller that does not load fails the run} -body {
   set folder [file join [temporaryDirectory] Cosim_Load]
   file mkdir $folder

@@ -236,6 +236,17 @@ proc converter::write_spiceinit {folder} {
 # Runs ngspice in batch mode in the deck's folder. A non-zero exit or an error line fails the run.
 proc converter::run_ngspice {deck log} {
   set folder [file dirname $deck]
+  # ngspice reads the deck in lower case, and a d_cosim that cannot open its controller may hang
+  # instead of stopping, so every controller is looked for first under the name that ngspice will use.
+  set channel [open $deck]
+  set text [read $channel]
+  close $channel
+  foreach {- name} [regexp -all -inline {sim_args=\[\"([^\"]+)\"\]} $text] {
+    set name [string tolower $name]
+    if {![file readable [file join $folder $name]]} {
+      error "the controller did not load: '$name' is not readable from [file normalize $folder] ($deck)"
+    }
+  }
   set here [pwd]
   cd $folder
   set status [catch {exec ngspice -b [file tail $deck] < /dev/null > $log 2>@1} message]

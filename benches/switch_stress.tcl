@@ -1,0 +1,482 @@
+# Worst voltage between any two terminals of every device of sample_switch over its sampling edges.
+namespace eval stress {
+  variable cell sample_switch
+  variable instance xswitch
+  variable start_ns 5.0         ;# tracking starts from hold
+  variable sample_ns 83.125     ;# 2.5 cycles of tracking
+  variable connect_ns 98.75     ;# half a cycle later
+  variable end_ns 286.25        ;# six cycles of search, then the tracking word and tracking again
+  variable again_ns 364.375
+  variable stop_ns 400.0
+}
+
+# DEVICES
+
+# Rating between any two terminals, by model.
+proc stress::rating {model} {
+  switch -glob -- $model {
+    sky130_fd_pr__nfet_01v8* - sky130_fd_pr__pfet_01v8* - sky130_fd_pr__cap_mim_m3_* { return 1.95 }
+    sky130_fd_pr__nfet_g5v0d10v5 - sky130_fd_pr__pfet_g5v0d10v5 { return 5.5 }
+  }
+  error "no rating for model '$model'"
+}
+
+# Reads the subcircuit $name from a netlist. Returns its ports and a list of devices, each a dictionary
+# of name, model, rating and terminals (a dictionary of terminal to net). Wire-load capacitors are not
+# devices and are skipped. Any other line that is not a MOS or MIM instance fails.
+proc stress::read_devices {path name} {
+  if {![file readable $path]} {
+    error "netlist $path is missing"
+  }
+  set channel [open $path]
+  set text [read $channel]
+  close $channel
+  regsub -all {\n\+} $text " " text
+
+  set ports ""
+  set devices {}
+  set inside 0
+  set number 0
+  foreach line [split $text \n] {
+    incr number
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "*"} continue
+    set words [regexp -all -inline {\S+} [string tolower $line]]
+    if {[lindex $words 0] eq ".subckt"} {
+      if {[lindex $words 1] eq $name} {
+        set inside 1
+        set ports [lrange $words 2 end]
+      }
+      continue
+    }
+    if {!$inside} continue
+    if {[lindex $words 0] eq ".ends"} {
+      set inside 0
+      break
+    }
+    switch -glob -- [lindex $words 0] {
+      c* {
+        if {[llength $words] != 4} {
+          error "$path:$number: unreadable capacitor '$line'"
+        }
+        continue
+      }
+      x* {}
+      default {
+        error "$path:$number: '[lindex $words 0]' is neither a kit device nor a wire load"
+      }
+    }
+    set model ""
+    set nets {}
+    foreach word [lrange $words 1 end] {
+      if {[string match sky130_fd_pr__* $word]} {
+        set model $word
+        break
+      }
+      lappend nets $word
+    }
+    if {$model eq ""} {
+      error "$path:$number: no kit model in '$line'"
+    }
+    switch -glob -- $model {
+      *fet* { set terminals {d g s b} }
+      *cap_mim* { set terminals {c0 c1} }
+      default { error "$path:$number: unknown device model '$model'" }
+    }
+    if {[llength $nets] != [llength $terminals]} {
+      error "$path:$number: $model needs [llength $terminals] nets, got [llength $nets]"
+    }
+    set map {}
+    foreach terminal $terminals net $nets {
+      dict set map $terminal $net
+    }
+    lappend devices [dict create name [lindex $words 0] model $model rating [rating $model] \
+      terminals $map]
+  }
+  if {$ports eq ""} {
+    error "no subcircuit $name in $path"
+  }
+  if {$inside} {
+    error "subcircuit $name in $path has no .ends"
+  }
+  if {[llength $devices] == 0} {
+    error "subcircuit $name in $path has no devices"
+  }
+  return [dict create ports $ports devices $devices]
+}
+
+# Bench vector of a subcircuit net: a port is the bench net of the same name (vss is ground), any other
+# net is reached through the instance.
+proc stress::vector {net ports} {
+  variable instance
+  if {$net eq "vss"} {
+    return 0
+  }
+  if {$net in $ports} {
+    return $net
+  }
+  return $instance.$net
+}
+
+# Every vector that the devices touch, ground left out.
+proc stress::vectors {cell} {
+  set names {}
+  foreach device [dict get $cell devices] {
+    dict for {terminal net} [dict get $device terminals] {
+      set name [vector $net [dict get $cell ports]]
+      if {$name ne "0" && $name ni $names} {
+        lappend names $name
+      }
+    }
+  }
+  return [lsort $names]
+}
+
+# WAVEFORMS
+
+# Reads the table that wrdata writes with one time column and vector names. Returns a dictionary of
+# vector name to list of values, and time. Fails on a missing file, a short or unreadable row, or
+# a table without rows.
+proc stress::read_table {path} {
+  if {![file readable $path]} {
+    error "waveform table $path is missing"
+  }
+  set channel [open $path]
+  gets $channel header
+  set names {}
+  foreach word $header {
+    if {[regexp {^v\((.+)\)$} $word -> inner]} {
+      lappend names $inner
+    } else {
+      lappend names $word
+    }
+  }
+  if {[lindex $names 0] ne "time" || [llength $names] < 2} {
+    close $channel
+    error "$path: header '$header' is not a time column followed by vectors"
+  }
+  set columns [dict create]
+  foreach name $names {
+    dict set columns $name {}
+  }
+  set number 1
+  while {[gets $channel line] >= 0} {
+    incr number
+    if {[string trim $line] eq ""} continue
+    if {[llength $line] != [llength $names]} {
+      close $channel
+      error "$path:$number: [llength $line] values for [llength $names] columns"
+    }
+    foreach name $names value $line {
+      if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        close $channel
+        error "$path:$number: '$value' is not a number"
+      }
+      dict lappend columns $name $value
+    }
+  }
+  close $channel
+  if {[llength [dict get $columns time]] == 0} {
+    error "$path has no rows"
+  }
+  return $columns
+}
+
+# Worst |V| between two terminals over the whole run, for every device. Returns a list of dictionaries
+# (device, model, rating, pair, volts, time), one per device with its worst pair, largest ratio to the
+# rating first.
+proc stress::device_worst {cell columns} {
+  set ports [dict get $cell ports]
+  set times [dict get $columns time]
+  set zeros [lrepeat [llength $times] 0.0]
+  set results {}
+  foreach device [dict get $cell devices] {
+    set terminals [dict get $device terminals]
+    set waves {}
+    dict for {terminal net} $terminals {
+      set name [vector $net $ports]
+      if {$name eq "0"} {
+        dict set waves $terminal $zeros
+      } elseif {[dict exists $columns $name]} {
+        dict set waves $terminal [dict get $columns $name]
+      } else {
+        error "no waveform of $name for [dict get $device name]"
+      }
+    }
+    set best [dict create device [dict get $device name] model [dict get $device model] \
+      rating [dict get $device rating] pair "" volts -1.0 time 0]
+    set names [dict keys $waves]
+    for {set i 0} {$i < [llength $names]} {incr i} {
+      for {set j [expr {$i + 1}]} {$j < [llength $names]} {incr j} {
+        set first [lindex $names $i]
+        set second [lindex $names $j]
+        set worst -1.0
+        set index 0
+        set at 0
+        foreach a [dict get $waves $first] b [dict get $waves $second] {
+          if {abs($a - $b) > $worst} {
+            set worst [expr {abs($a - $b)}]
+            set at $index
+          }
+          incr index
+        }
+        if {$worst > [dict get $best volts]} {
+          dict set best volts $worst
+          dict set best time [lindex $times $at]
+          dict set best pair $first$second
+        }
+      }
+    }
+    lappend results $best
+  }
+  return [lsort -decreasing -command stress::compare_ratio $results]
+}
+
+proc stress::compare_ratio {a b} {
+  set ra [expr {[dict get $a volts] / [dict get $a rating]}]
+  set rb [expr {[dict get $b volts] / [dict get $b rating]}]
+  return [expr {$ra < $rb ? -1 : ($ra > $rb ? 1 : 0)}]
+}
+
+# The worst device of those with the given rating, or an empty string when there are none.
+proc stress::worst_of {results rating} {
+  foreach result $results {
+    if {[dict get $result rating] == $rating} {
+      return $result
+    }
+  }
+  return ""
+}
+
+# DECK
+
+# The input of the conversion before VIN: the far end of the 0 to 1.2 V range.
+proc stress::previous_input {vin} {
+  return [expr {$vin >= 0.6 ? 0.0 : 1.2}]
+}
+
+# DAC bits and range thermometer of the word that brings top near VCMP for an input, on the gain and
+# offset of the sampled transfer.
+proc stress::search_word {vin vref} {
+  set word [expr {int(floor(37.5 + 1.018 * $vin * 1024.0 / $vref + 0.5))}]
+  set word [expr {max(0, min(1119, $word))}]
+  if {$word <= 1023} {
+    return [list $word 0]
+  } elseif {$word <= 1055} {
+    return [list [expr {$word - 32}] 1]
+  } elseif {$word <= 1087} {
+    return [list [expr {$word - 64}] 3]
+  }
+  return [list [expr {$word - 96}] 7]
+}
+
+proc stress::deck_text {cell table_names} {
+  variable start_ns
+  variable sample_ns
+  variable connect_ns
+  variable end_ns
+  variable again_ns
+  variable stop_ns
+  set ports [dict get $cell ports]
+  set nets {}
+  foreach port $ports {
+    lappend nets [expr {$port eq "vss" ? 0 : $port}]
+  }
+  set vectors [vectors $cell]
+  set saves {}
+  foreach name $vectors {
+    lappend saves "v($name)"
+  }
+  set edge 0.2
+
+  lappend lines "* sample switch terminal stress"
+  lappend lines ".include $::env(SIGNOFF_HEADER)"
+  lappend lines ".include $::env(SIGNOFF_NETLIST)"
+  lappend lines ".param vin_dc=1.2 vin_prev=0"
+  # Trapezoidal integration rings by a step's sign on the small logic nodes, which would read as
+  # overshoot, so the stress is taken with Gear integration.
+  lappend lines ".option method=gear"
+  lappend lines ""
+  lappend lines "* SUPPLIES AND INPUTS"
+  lappend lines "vavdd avdd 0 {vdd}"
+  lappend lines "vvref vref_src 0 {vref}"
+  lappend lines "rvref vref_src vref 10"
+  # The first conversion samples the previous input, from the other end of the range, and the input
+  # ramps to VIN during its search, so the second track edge sees a full-scale step on top.
+  lappend lines [format "vvin vin_src 0 pwl(0 {vin_prev} %.4fn {vin_prev} %.4fn {vin_dc})" \
+    [expr {$connect_ns + 20}] [expr {$connect_ns + 25}]]
+  lappend lines "rvin vin_src vin 2k"
+  lappend lines "vcal_lo cal_lo_src 0 {vref/8}"
+  lappend lines "rcal_lo cal_lo_src vcal_lo 2k"
+  lappend lines "vcal_hi cal_hi_src 0 {7*vref/8}"
+  lappend lines "rcal_hi cal_hi_src vcal_hi 2k"
+  lappend lines ""
+  lappend lines "* BIAS, PREAMPLIFIER AND DAC"
+  lappend lines "ibias avdd ibias 10u"
+  lappend lines "ribias avdd ibias 100meg"
+  lappend lines "xbias ibias vref vbn1 vbn2 vcas vcmp vrst avdd 0 replica_bias"
+  lappend lines "xpreamp cmp_in vcmp outp outn vbn1 vbn2 vcas avdd 0 preamp"
+  lappend lines "coutp outp 0 15f"
+  lappend lines "coutn outn 0 15f"
+  lappend lines "xarray b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 top top_lsb rbot2 rbot1 rbot0 vref 0 cdac_array"
+  lappend lines "xrange r2 r1 r0 track vs rbot2 rbot1 rbot0 top_lsb vref avdd 0 cdac_switches"
+  lappend lines "cw_vs vs 0 10f"
+  lappend lines "cw_top top 0 4f"
+  lappend lines "cw_cmp_in cmp_in 0 4f"
+  lappend lines "cw_vrst vrst 0 6f"
+  foreach bit {2 1 0} {
+    lappend lines "cw_rbot$bit rbot$bit 0 5f"
+  }
+  lappend lines ""
+  lappend lines "* CONTROLLER OUTPUTS"
+  # connect falls, the word returns to the tracking word and track rises on the same edge
+  set points [list 0 0]
+  foreach {time level} [list $start_ns 1 $sample_ns 0 $end_ns 1 $again_ns 0] {
+    lappend points ${time}n [expr {$level ? 0 : "{dvdd}"}] [expr {$time + $edge}]n [expr {$level ? "{dvdd}" : 0}]
+  }
+  lappend lines "vtrack track_src 0 pwl([join $points { }])"
+  lappend lines "rtrack track_src track 50"
+  set points [list 0 0]
+  foreach {time level} [list $connect_ns 1 $end_ns 0 [expr {$again_ns + 15.625}] 1] {
+    lappend points ${time}n [expr {$level ? 0 : "{dvdd}"}] [expr {$time + $edge}]n [expr {$level ? "{dvdd}" : 0}]
+  }
+  lappend lines "vconnect connect_src 0 pwl([join $points { }])"
+  lappend lines "rconnect connect_src connect 50"
+  # Tracking word 800, the word of the input from connect, and 800 again after the end
+  set track_word 800
+  set stagger 0.003
+  lappend lines ".param [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {format bit%d=0 $bit}] { }] range2=0 range1=0 range0=0"
+  for {set bit 9} {$bit >= 0} {incr bit -1} {
+    set before [expr {($track_word >> $bit) & 1 ? "{dvdd}" : 0}]
+    set during "{dvdd*bit$bit}"
+    set shift [expr {$bit * $stagger}]
+    set t1 [expr {$connect_ns + $shift}]
+    set t2 [expr {$end_ns + $shift}]
+    lappend lines [format "vb%d b%d_src 0 pwl(0 %s %.4fn %s %.4fn %s %.4fn %s %.4fn %s)" $bit $bit \
+      $before $t1 $before [expr {$t1 + $edge}] $during $t2 $during [expr {$t2 + $edge}] $before]
+    lappend lines "rb$bit b${bit}_src b$bit 50"
+  }
+  foreach bit {2 1 0} {
+    set t1 [expr {$connect_ns + 0.04 + $bit * $stagger}]
+    set t2 [expr {$end_ns + 0.04 + $bit * $stagger}]
+    lappend lines [format "vr%d r%d_src 0 pwl(0 0 %.4fn 0 %.4fn {dvdd*range%d} %.4fn {dvdd*range%d} %.4fn 0)" \
+      $bit $bit $t1 [expr {$t1 + $edge}] $bit $t2 $bit [expr {$t2 + $edge}]]
+    lappend lines "rr$bit r${bit}_src r$bit 50"
+  }
+  lappend lines "vlow low_src 0 0"
+  foreach net {sel_lo sel_hi} {
+    lappend lines "r$net low_src $net 50"
+  }
+  # top starts near VCMP, where a conversion leaves it
+  lappend lines ".ic v(top)=0.9 v(cmp_in)=0.9"
+  lappend lines ""
+  lappend lines "* DEVICE UNDER TEST"
+  lappend lines "xswitch [join $nets { }] sample_switch"
+  lappend lines ""
+  lappend lines ".control"
+  lappend lines "set wr_singlescale"
+  lappend lines "set wr_vecnames"
+  lappend lines "save [join $saves { }] v(vcmp) v(cmp_in) v(vref)"
+  foreach {label vin} $table_names {
+    set previous [previous_input $vin]
+    lassign [search_word $previous $::env(SIGNOFF_VREF)] word range
+    lappend lines "alterparam vin_dc = $vin"
+    lappend lines "alterparam vin_prev = $previous"
+    foreach bit {9 8 7 6 5 4 3 2 1 0} {
+      lappend lines "alterparam bit$bit = [expr {($word >> $bit) & 1}]"
+    }
+    foreach bit {2 1 0} {
+      lappend lines "alterparam range$bit = [expr {($range >> $bit) & 1}]"
+    }
+    lappend lines "reset"
+    lappend lines [format "tran 10p %.1fn 0 50p" $stop_ns]
+    lappend lines "wrdata stress_$label.txt [join $saves { }]"
+    # VCMP follows VREF at three quarters by design, so only the part that leaves that ratio is a kick
+    lappend lines "let vcmp_off_ratio = v(vcmp) - 0.75 * v(vref)"
+    lappend lines [format "meas tran vcmp_end find vcmp_off_ratio at=%.4fn" $end_ns]
+    lappend lines [format "meas tran vcmp_low min vcmp_off_ratio from=%.4fn to=%.4fn" $end_ns [expr {$end_ns + 60}]]
+    lappend lines [format "meas tran vcmp_high max vcmp_off_ratio from=%.4fn to=%.4fn" $end_ns [expr {$end_ns + 60}]]
+    lappend lines "let kick = 1000 * max(abs(vcmp_low - vcmp_end), abs(vcmp_high - vcmp_end))"
+    lappend lines "echo vcmp_kick_mv_$label = \$&kick"
+  }
+  lappend lines ".endc"
+  lappend lines ".end"
+  return [join $lines \n]
+}
+
+# RUN
+
+proc stress::run_ngspice {deck log} {
+  set here [pwd]
+  cd [file dirname $deck]
+  set status [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
+  cd $here
+  if {$status} {
+    error "ngspice failed on $deck: $message (see $log)"
+  }
+  set channel [open $log]
+  set text [read $channel]
+  close $channel
+  foreach pattern {{^Error} {[Ee]rror:} {simulation\(s\) aborted} {Timestep too small} {doAnalyses: }
+      {no such vector}} {
+    if {[regexp -line -- $pattern $text line]} {
+      error "ngspice reported '$line' on $deck (see $log)"
+    }
+  }
+  return $text
+}
+
+proc stress::report {label results} {
+  foreach rating [lsort -real -unique [lmap result $results {dict get $result rating}]] {
+    set worst [worst_of $results $rating]
+    set tag [expr {$rating < 2 ? "" : "_thick"}]
+    puts [format "stress%s_%s_v = %.4f" $tag $label [dict get $worst volts]]
+    puts [format "worst %s device at VIN %s: %s (%s) %s %.3f V at %.3f ns, rating %.2f V" \
+      [expr {$rating < 2 ? "1.8 V" : "5 V"}] $label [dict get $worst device] [dict get $worst model] \
+      [dict get $worst pair] [dict get $worst volts] [expr {[dict get $worst time] * 1e9}] $rating]
+  }
+  foreach result [lrange $results 0 4] {
+    puts [format "  %-6s %-4s %.3f V at %8.3f ns (rating %.2f)" [dict get $result device] \
+      [dict get $result pair] [dict get $result volts] [expr {[dict get $result time] * 1e9}] \
+      [dict get $result rating]]
+  }
+}
+
+proc stress::main {} {
+  variable cell
+  set root [file normalize [file join [file dirname [info script]] ..]]
+  set folder $::env(SIGNOFF_DIR)
+  set devices [read_devices [file join $root analog $cell.spice] $cell]
+  set cases {1p2 1.2 1p3 1.3 1p4 1.4 1p5 1.5 0p0 0.0 m0p1 -0.1}
+
+  set channel [open [file join $folder .spiceinit] w]
+  puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+  close $channel
+  set deck [file join $folder switch_stress.sp]
+  set channel [open $deck w]
+  puts $channel [deck_text $devices $cases]
+  close $channel
+  set log [file join $folder switch_stress.log]
+  set text [run_ngspice $deck $log]
+
+  foreach {label vin} $cases {
+    if {![regexp -line "^vcmp_kick_mv_$label = (\[-+0-9.eE\]+)\\s*$" $text -> kick]} {
+      error "no VCMP kick measured at VIN $vin (see $log)"
+    }
+    set columns [read_table [file join $folder stress_$label.txt]]
+    foreach name [vectors $devices] {
+      if {![dict exists $columns $name]} {
+        error "stress_$label.txt has no vector $name"
+      }
+    }
+    report $label [device_worst $devices $columns]
+    puts [format "vcmp_kick_mv_%s = %.3f" $label $kick]
+  }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+  if {[catch stress::main message]} {
+    puts stderr "switch_stress: $message"
+    exit 1
+  }
+}
