@@ -1,4 +1,6 @@
 # Worst voltage between any two terminals of every device of sample_switch over its sampling edges.
+source [file join [file dirname [info script]] lib converter.tcl]
+
 namespace eval stress {
   variable cell sample_switch
   variable instance xswitch
@@ -404,27 +406,7 @@ proc stress::deck_text {cell table_names} {
   return [join $lines \n]
 }
 
-# RUN
-
-proc stress::run_ngspice {deck log} {
-  set here [pwd]
-  cd [file dirname $deck]
-  set status [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
-  cd $here
-  if {$status} {
-    error "ngspice failed on $deck: $message (see $log)"
-  }
-  set channel [open $log]
-  set text [read $channel]
-  close $channel
-  foreach pattern {{^Error} {[Ee]rror:} {simulation\(s\) aborted} {Timestep too small} {doAnalyses: }
-      {no such vector}} {
-    if {[regexp -line -- $pattern $text line]} {
-      error "ngspice reported '$line' on $deck (see $log)"
-    }
-  }
-  return $text
-}
+# REPORT
 
 proc stress::report {label results} {
   foreach rating [lsort -real -unique [lmap result $results {dict get $result rating}]] {
@@ -457,7 +439,7 @@ proc stress::main {} {
   puts $channel [deck_text $devices $cases]
   close $channel
   set log [file join $folder switch_stress.log]
-  set text [run_ngspice $deck $log]
+  set text [converter::run_ngspice $deck $log {{[Ee]rror:} {no such vector}}]
 
   foreach {label vin} $cases {
     if {![regexp -line "^vcmp_kick_mv_$label = (\[-+0-9.eE\]+)\\s*$" $text -> kick]} {

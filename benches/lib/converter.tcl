@@ -233,8 +233,9 @@ proc converter::write_spiceinit {folder} {
   close $channel
 }
 
-# Runs ngspice in batch mode in the deck's folder. A non-zero exit or an error line fails the run.
-proc converter::run_ngspice {deck log} {
+# Runs ngspice in batch mode in the deck's folder and returns the log. A non-zero exit, an error line,
+# a line that matches one of $extra_patterns, or a controller that did not load fails the run.
+proc converter::run_ngspice {deck log {extra_patterns {}}} {
   set folder [file dirname $deck]
   # ngspice reads the deck in lower case, and a d_cosim that cannot open its controller may hang
   # instead of stopping, so every controller is looked for first under the name that ngspice will use.
@@ -257,7 +258,8 @@ proc converter::run_ngspice {deck log} {
   set channel [open $log]
   set text [read $channel]
   close $channel
-  foreach pattern {{^Error} {simulation\(s\) aborted} {Timestep too small} {doAnalyses: }} {
+  foreach pattern [concat {{^Error} {simulation\(s\) aborted} {Timestep too small} {doAnalyses: }} \
+      $extra_patterns] {
     if {[regexp -line -- $pattern $text line]} {
       error "ngspice reported '$line' on $deck (see $log)"
     }
@@ -269,6 +271,7 @@ proc converter::run_ngspice {deck log} {
       error "the controller did not load: '[string trim $line]' on $deck (see $log)"
     }
   }
+  return $text
 }
 
 # The converter around the analog core: supplies, sources with their impedances, the controller and the
