@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, by reading and hand calculation, and the findings
 below were fixed in the plan. A second reading of the plan added S1 and S2, and the first transistor
-runs of the whole converter added S3 and S4. Each row names the
+runs of the whole converter added S3 and S4. A review of the landed converter, which read its netlists
+and ran its testbenches with extra node saves, added V1 to V8, and the work on V1 added V9. Each row names the
 testbench or run that covers the finding. A run marked *open* is not built yet and stands in the
 project's open list (``signoff/pending``).
 
@@ -94,10 +95,9 @@ project's open list (``signoff/pending``).
        bends the sampled charge by about 2 raw LSB. Window codes then reached the 2 LSB limit.
      - Serious
      - Bootstrapped lvt NMOS sample switch without dummies; its gate rises above AVDD by the input, as is
-       usual, with every device kept within 1.8 V in steady state. This change has not yet had an
-       independent review of its own.
+       usual. Its review found V2 to V5.
      - ``sample_switch`` static linearity (own row ``sampling_linearity``); ``adc_window`` and
-       ``adc_full``. Independent review: *open* (``review_sample_switch``).
+       ``adc_full``.
    * - S4
      - The range of R1 depends on the top-plate parasitic and the injected charge, and a larger constant
        injection moves raw code 0 V toward the top end, where 20 codes must stay free.
@@ -105,3 +105,80 @@ project's open list (``signoff/pending``).
      - The controller's tracking word stays at 800; the raw codes of 0 V and VREF are checked after
        every calibration.
      - Own row ``raw_headroom`` (at least 20 codes at each end) at every corner.
+   * - V1
+     - ``connect`` fell and the DAC returned to its tracking word at the same edge, so ``top`` dragged
+       ``cmp_in`` towards ground before the iso switch opened and the reset switch dumped that charge
+       into VCMP. VCMP dipped by 23 to 27 mV and was still 1.5 mV low at the second window decision
+       after low codes (ss_cold), which calibration cannot remove.
+     - Serious
+     - Inside ``sample_switch`` the sample switch waits for the iso switch to open, so ``top`` floats
+       back to its held level before it meets ``vs``, and the reset switch returns ``cmp_in`` to
+       ``vrst``, a second divider in ``replica_bias``, so the charge never reaches VCMP. The DAC still
+       returns to the tracking word at the end edge; returning it half a cycle later, tried first, let
+       the DAC step reach ``vs`` and the input through the closed sample switch (Design failures,
+       section Converter testbenches).
+     - ``adc_window`` prints VCMP at the strobes of window decisions 2 to 6 of every conversion, against
+       its operating-point value (own row ``vcmp_at_window_decisions``, 117 uV, every corner), and the
+       codes of set-points 64 and 960; ``switch_stress`` prints the VCMP kick after a conversion.
+   * - V2
+     - Device voltages of the bootstrap reached 1.98 to 2.04 V on edges at ff, 1.89 V.
+     - Moderate
+     - Thick-oxide devices wherever a node rises above AVDD, small capacitors on two logic nodes whose
+       fan-out coupled them beyond the rails, strong drivers and capacitors on the mux gates, and a
+       dummy on ``vs`` in ``cdac_switches``. The last two came from ``switch_stress`` once its second
+       track edge started from the far end of the range.
+     - ``switch_stress``, the worst terminal-pair voltage of every device of ``sample_switch`` over
+       both track edges and both connect edges at VIN = 1.2 V (own row ``switch_terminal_stress``,
+       1.95 V, every corner; ``switch_thick_stress`` for the 5 V devices), and at 0 V and 1.3 to 1.5 V
+       in its log.
+   * - V3
+     - Above about 0.8 V the boost pass device stayed on as the pull-down started and drained part of
+       the boost charge, between two points of the linearity testbench.
+     - Moderate
+     - A small PMOS lifts the pass device's gate to ``boost_top`` once the switch gate starts to fall,
+       so it turns off in the same way for every input. The same sweep later showed a step near 0.65 V
+       at ss_cold from the range switches, whose NMOS gates now swing to AVDD.
+     - Injection sweep of ``sample_switch`` from 0.6 to 1.0 V in 25 mV steps at every corner, with its
+       largest step and bend between neighbouring points.
+   * - V4
+     - Inputs outside 0 to 1.2 V: more hold droop at -0.1 V and 85 C, and overstress above about 1.5 V.
+     - Moderate
+     - The README states the absolute input range.
+     - ``sample_switch`` hold droop at VIN = -0.05 and -0.1 V, and ``switch_stress`` at VIN = -0.1 V and
+       1.3 to 1.5 V.
+   * - V5
+     - The departure from the specification's transmission-gate sample switch rested on runs that were
+       not kept.
+     - Moderate
+     - The TG netlist and a PMOS-first variant are kept as test cases, ``make tg-compare`` runs the
+       ``sample_switch`` figures on each, and the README states the departure.
+     - ``make tg-compare``, recorded in ``doc/sample_switch_tg.md``.
+   * - V6
+     - A reason in ``signoff/pending`` quoted a figure that no run had made.
+     - Moderate
+     - Every reason in ``signoff/pending`` was read against the last whole run before landing.
+     - CI prints the list after every run.
+   * - V7
+     - The converter testbenches failed in a folder whose path has a capital letter, because ngspice
+       lowercases the path of the compiled controller, and the run went on without the controller.
+     - Moderate
+     - d_cosim gets the file name alone, relative to the run folder. The testbench looks for it under
+       the lower-case name before ngspice starts, and a log that shows a controller which did not load
+       fails the run.
+     - ``tests/converter_run.test`` runs the window testbench under ``build/Capital_Test``;
+       ``tests/measure.test`` checks the deck line and the failure on a missing controller.
+   * - V8
+     - ``make`` stopped with an error before printing any code, because ``signoff sim`` also reports the
+       rows of parts not built yet.
+     - Moderate
+     - ``make`` runs ``benches/window_run.tcl``, which prints the codes and fails only when the
+       testbench itself failed.
+     - CI runs ``make`` on its clean clone before ``make test``.
+   * - V9
+     - With V1 fixed VCMP was still up to 0.43 mV low at the window strobes. Each DAC step draws about
+       1.4 pC from VREF through the 10 ohm source, and the VCMP capacitor to ground held that dip for
+       the divider's time constant while the array saw VREF recover.
+     - Moderate
+     - The VCMP capacitor splits VREF in the resistors' ratio (a compensated divider), so VCMP follows
+       VREF at once. Three earlier attempts are in Design failures.
+     - Own row ``vcmp_at_window_decisions``.

@@ -11,7 +11,21 @@ The analog core is a single-ended, top-plate-sampled split MIM DAC with three ra
 through a bootstrapped NMOS switch, a two-stage resistor-loaded preamplifier with its replica bias, and
 a StrongARM latch. The controller is
 synthesisable SystemVerilog on sky130_fd_sc_hd. It runs a redundant sub-binary search whose up and down
-words are computed ahead of each decision.
+words are computed ahead of each decision. The DAC unit array, its bridge and range capacitors and the
+bottom-plate drivers are drawn common-centroid in Magic (`layout/cdac_array.tcl`) and enter every
+converter run as their extracted netlist.
+
+**A departure from the specification's block list.** The specification names a transmission-gate
+top-plate sample switch. The converter uses a bootstrapped NMOS instead: a 5 V thick-oxide pass device
+(W 20, L 0.5 um) whose gate rises to VIN plus about 1.6 V, with thick-oxide devices wherever a node
+rises above AVDD. Because `top` returns to VCMP for every input, only the total charge sampled onto it
+counts, and the PMOS half of a transmission gate adds a channel charge that appears only above about
+0.5 V. `make tg-compare` runs the same `sample_switch` testbench on the bootstrapped switch, on the
+earlier transmission gate and on a variant whose PMOS opens first, and records the figures in
+`doc/sample_switch_tg.md`. With the schematic array on all three, the transmission gate's sampled charge
+bends by 1.43 to 2.55 raw LSB peak to peak over tt, ss_cold and ff_hot (up to 3.04 when its PMOS opens
+first), against 0.18 to 0.29 LSB for the bootstrapped switch and the 0.6 LSB of the own row
+`sampling_linearity`. The tracking paths are alike (2.34 to 2.81 kohm against 2.40 to 2.57 kohm).
 
 ```
              2k                                                      IBIAS, VREF
@@ -20,15 +34,27 @@ words are computed ahead of each decision.
   VCAL_HI --------+  sample_switch   |               |          |  replica_bias   |
                                      |               |          | vbn1 vbn2 vcas  |
                     +----------------+---------------+---+      | vcmp = 3/4 VREF |
-      dac[9:0] ====>| cdac: 16 8 4 2 1 Cu | Cb | 16..1 Cu |      +--------+--------+
-      rng[2:0] ====>| 3 range Cu (bottoms on vs while    |               |
-      VREF drivers  | tracking), top_lsb parked at VREF  |  [iso TG]  +--v-----+   +-------+
+      dac[9:0] ====>| cdac_array: 16 8 4 2 1 Cu | Cb |    |      | vrst (reset)    |
+                    | 16..1 Cu, 3 range Cu, drivers   |    |      +--------+--------+
+      rng[2:0] ====>| cdac_switches: range bottoms on  |    |               |
+      track         | vs while tracking, top_lsb park  |  [iso TG]  +--v-----+   +-------+
                     +------------------------------------+  top->cmp_in| preamp |==>| latch |--> decision
                                                            vcmp ------>|2 stages|   | + SR  |
                                                                        +--------+   +---^---+
    clk, rst_n, setpoint[9:0], mode, navg[2:0] --> controller --> code[9:0], done, cal_done, over |
                                dac, rng, track, connect, sel_lo, sel_hi, strobe -----------------+
 ```
+
+VCMP is a compensated divider of VREF: its capacitors split VREF in the resistors' 3 to 1 ratio, so
+VCMP follows VREF at once, as the array does, and a DAC step that draws charge from VREF leaves the
+comparison ratiometric at every strobe. The iso switch's reset returns `cmp_in` to `vrst`, a second
+divider of the same kind, so the charge that `top` leaves on `cmp_in` never reaches VCMP.
+
+**Conversion timing.** `connect` falls and the DAC returns to its tracking word on the edge that ends a
+conversion, and `track` rises on the same edge. The sample switch closes only after the iso switch has
+opened (about 1 ns), so `top` first floats back to its held level and never pulls `cmp_in` or `vs` with
+the DAC step. Tracking ends on the falling edge of cycle 2, 2.5 cycles (78 ns) after it started, less
+that interlock.
 
 ## Results
 
@@ -98,6 +124,14 @@ corner crossings, three of the four planted faults and the datasheet.
 In window mode the top plate starts at about VCMP + (VIN - Vsetpoint), so VIN must stay within 0.8 V of
 the set-point's voltage.
 
+**Absolute input range.** VIN, VCAL_LO and VCAL_HI must stay within 0 to 1.2 V, the range over which
+every device of the sample switch is shown within its rating (`switch_stress`: 1.943 V at 1.2 V and
+1.944 V at 0 V, ff, 85 C, 1.89 V, against 1.95 V). Below ground the input itself puts its distance below
+0 V on top of AVDD across the mux PMOS junctions: at -0.1 V and 1.89 V they hold 2.03 V, beyond the
+1.95 V rating, and hold droop grows to 0.44 LSB over 400 ns at 85 C (`sample_switch`, ff_hot). Between
+1.2 and 1.5 V the 1.8 V devices stay at 1.943 V and the 5 V devices below 3.4 V (`switch_stress`,
+ff_hot), but such inputs lie above the top code.
+
 ## Using it
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, which judges every row of
@@ -111,19 +145,25 @@ make          # builds the controller, then a calibrated window sequence at typi
 make test     # what CI runs: build, tests of the measurement code, signoff run, and the open list
 ```
 
-Other targets: `make power` (DVDD power alone), `make unit` (the measurement tests alone) and
-`make plots`, which reruns the converter at tt and the sample switch at tt and ss_cold and writes
-`doc/code_error.png` and `doc/sample_switch.png` through `doc/plots.tcl` (needs gnuplot). Both PNG files
-are generated by that script.
+Other targets: `make power` (DVDD power alone), `make unit` (the measurement tests alone), `make layout`
+(the drawn DAC, `build/layout/cdac_array.gds`, which `make` builds too), `make layout_plot`
+(`doc/cdac_array.png` from that GDS through KLayout, by `doc/cdac_array_png.py`), `make tg-compare`
+(the sample switch against two transmission gates, into `doc/sample_switch_tg.md`), `make crossings`
+(each block's shortest bench at the corner crossings and the open converter cases, into
+`doc/crossings.md`, about ten minutes on four cores) and `make plots`, which reruns the converter at tt and
+the sample switch at tt and ss_cold and writes `doc/code_error.png` and `doc/sample_switch.png` through
+`doc/plots.tcl` (needs gnuplot). The PNG files and the two Markdown tables are generated by those
+scripts.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| analog/ | one SPICE subcircuit per block, and `adc_core.spice`, which wires the five together |
+| analog/ | one SPICE subcircuit per block, and `adc_core.spice`, which wires the six together |
+| layout/ | the Magic Tcl script that draws `cdac_array` from the kit's generators |
 | rtl/ | the controller and its one-vector wrapper for ngspice's d_cosim |
-| benches/ | block testbenches (ngspice decks) and converter testbenches (Tcl) |
-| flow/ | Yosys synthesis and the DVDD power run |
-| signoff/ | the sign-off configuration, the locked limits and the open list |
-| tests/ | tests of the measurement code, input cases and planted faults |
-| doc/ | design review, design failures, plots and their generator |
+| benches/ | block testbenches (ngspice decks), converter and stress testbenches (Tcl), the crossing configuration |
+| flow/ | Yosys synthesis, the DVDD power run and the crossing runs |
+| signoff/ | the sign-off configurations (`tupwin.toml` for the converter, `cdac.toml` for the drawn DAC), the locked limits and the open list |
+| tests/ | tests of the measurement code, input cases, the transmission-gate netlists and planted faults |
+| doc/ | design review, design failures, crossing and switch tables, plots and their generators |

@@ -19,6 +19,47 @@ raw-code bow, come from scratch ngspice runs of the blocks outside the project, 
   controller event printed after it shared its line, and the deck's title line started with the same
   word as the events. Events are now marked `tupwin_event` and read wherever they start in a line.
 
+- **Controller lost under a folder with capitals.** ngspice lowercases the deck, so the absolute path of
+  the compiled controller in d_cosim's arguments named no file under a folder such as `Capital_Test`.
+  d_cosim only warned and the run went on without the controller. The deck now names the file alone,
+  relative to the run folder, and a log that shows a controller which did not load fails the run.
+- **ngspice hung after a controller that did not load.** With its standard input open, ngspice waited
+  at the end of such a run instead of exiting. The testbenches now give it an empty input and end the
+  control section with `quit`.
+- **VCMP kicked at the end of every conversion.** `connect` fell and the DAC returned to its tracking word
+  at the same clock edge, so `top` pulled `cmp_in` towards ground before the iso switch opened, and the
+  reset switch dumped that charge into VCMP (23 to 27 mV, still 1.5 mV at the second window decision at
+  ss_cold). A first fix held the last word and returned the DAC half a cycle later, on the falling edge.
+  `switch_stress` then showed the DAC step reaching `top` while the sample switch was already closed:
+  at VIN = 0, ff_hot, `top` fell to -0.64 V, the input node to -0.45 V, and the iso PMOS held 2.54 V
+  from drain to well. Tracking from the falling edge instead would have cut it to two cycles and left
+  about 0.6 LSB of residue at ss_cold. The DAC now returns at the end edge again, as the specification's
+  timing has it, the sample switch waits for the iso switch to open, so `top` floats back to its held
+  level, and the reset switch returns `cmp_in` to `vrst`, a second divider beside VCMP, so that charge
+  never reaches the preamplifier's reference. `switch_stress` reads at most 1.5 mV at ff_hot on VCMP
+  apart from its share of VREF, against 57 mV with the first fix.
+- **VCMP low at the window strobes.** With the first V1 fix `adc_window` at ss_cold read VCMP up to
+  427 uV below its operating-point value at the strobes of window decisions 2 to 6, against 117 uV. It was
+  lowest at decision 2 and recovered through the conversion. Three attempts failed, each a whole
+  `adc_window` run at ss_cold with the netlist edited in the run folder (those copies were not kept):
+  a VCMP capacitor four times larger (350 uV), divider resistors four times shorter (421 uV), and the
+  reset on a level of its own (322 uV, kept for V1). A run with a 10 mohm VREF source gave 152 uV, and a
+  waveform dump showed VREF drawing about 1.4 pC through its 10 ohm source after each DAC step, a dip
+  that the divider's capacitor to ground held for its time constant while the array saw VREF recover.
+  The fourth attempt fixed it: the VCMP capacitor now splits VREF in the resistors' 3 to 1 ratio, a
+  compensated divider, so VCMP follows VREF at once, as the array does. `adc_window` reads 10 uV at tt,
+  40 uV at ss_cold and 21 uV at ff_hot (runs of this change, schematic with the extracted DAC).
+- **Mux gates beyond the rails at a track edge.** When the sample switch closes, `top` shares its charge
+  with `vs` faster than the 2 kohm source can hold it, so `vs` takes a near full-scale step, and about
+  50 fF of mux channel coupled it into the mux gates: `gin` reached 2.04 V at ff, 1.89 V. Each mux gate
+  now has a strong last inverter and about 130 fF of MIM capacitance. `switch_stress` also starts the
+  second track edge from the far end of the range, so it sees that step.
+- **`vs` below ground when tracking ends.** The three range-switch NMOS halves released their channel
+  charge into `vs` and took it 60 mV below ground at VIN = 0, ff_hot, which put 1.951 V on the mux PMOS
+  junctions. A 0.25 pF capacitor on `vs` fixed the dip but slowed tracking from 0.090 to 0.139 LSB of
+  residue at ss_cold, and was removed. A half-width NMOS dummy on `vs` with the opposite gate now takes
+  the charge back: 1.944 V worst at VIN = 0 and 1.943 V at 1.2 V.
+
 ## Preamplifier and replica bias
 
 - **Slow start-up.** vbn1 was slew-limited (2.5 uA into 2.5 pF), so the bias took 0.62 us to settle
@@ -38,10 +79,11 @@ raw-code bow, come from scratch ngspice runs of the blocks outside the project, 
   350 uV row. The limits are the 40 uA stage 1 budget, the kit's thermal noise factor at L = 0.5 um
   and the bandwidth that settling needs. About 60 uA in stage 1 would give roughly 210 uV.
 
-- **Gain outside 20 to 40 at two crossings (open).** Scratch runs of the preamplifier at crossings
-  outside CI gave 18.8 at ff, 85 C, 1.71 V and 43.8 at ss, -20 C, 1.89 V. The replica holds the load
-  drop at (AVDD - VCMP)/3, so the gain moves by about 10% with AVDD. No row bounds the gain; the
-  crossings stand open in the project's list.
+- **Gain from 18.7 to 43.9 at the crossings.** The replica holds the load drop at (AVDD - VCMP)/3, so
+  the gain moves by about 10% with AVDD as well as with the process: 18.7 at ff, 85 C, 1.71 V and 43.9 at
+  ss, -20 C, 1.89 V. No row bounds the gain itself. `make crossings` sets it against what it moves
+  (`doc/crossings.md`): noise 326 uV at the low end against 350, decision at 0.6 mV within 0.72 ns, and
+  VCMP kickback within 0.05 LSB, so every row holds at both ends and the gain stays as it is.
 
 ## Latch
 
@@ -92,3 +134,36 @@ raw-code bow, come from scratch ngspice runs of the blocks outside the project, 
 - **Timestep too small at a testbench edge.** ngspice stopped at a bit edge whenever several PWL
   sources had breakpoints at exactly the same time. The bit edges of the block testbenches are
   staggered by 3 ps.
+- **Device voltages above 1.95 V on edges at ff, 1.89 V.** The bootstrap's 1.8 V devices held up to
+  2.04 V as the gate rose above AVDD. Every device that touches the boosted nodes is now a 5 V
+  thick-oxide device, the pass device W 20, L 0.5 um with a 1 pF boost capacitor. Its larger injection
+  and junction cap left an earlier version of this switch 2.3 raw codes to spare at the low end at
+  ff_hot; the final one leaves 21.2 (`adc_window`, ff_hot).
+- **Boost charge shared above 0.8 V (V3).** The boost pass PMOS stayed on as the pull-down started. A
+  PMOS from `sample_gate` now lifts its gate to `boost_top` once the switch gate falls, a small NMOS
+  latches it, and a kick capacitor from the first delay stage starts it.
+- **Sampling linearity at ss_cold.** The sampled charge bent by 0.709 raw LSB peak to peak at ss_cold,
+  against 0.6, while tt (0.566) and ff_hot (0.348) met the row. The residual was a bow with a step of
+  about 0.3 fC between 0.625 and 0.675 V, which the 25 mV injection sweep showed at ss_cold only.
+  Attempts, each a `sample_switch` run at ss_cold: the thick switch as first built (0.733); a 0.25 pF
+  capacitor on `vs` (0.641, but tracking residue 0.139 LSB, so removed); a kick capacitor 1.8 and 0.6
+  times as large (the step unchanged, scratch decks in the run folder). The step sat where the
+  range-switch NMOS, whose gate rose only to VREF, stops conducting at ss, -20 C, while the PMOS half is
+  still weak, so the range bottoms trailed `vs` at the sampling edge. The NMOS gates now swing to AVDD
+  through a level shifter in `cdac_switches`: the step is gone (largest bend 0.04 fC) and the INL is
+  0.357, 0.434 and 0.373 LSB at ss_cold, tt and ff_hot.
+
+## DAC layout
+
+- **Systematic DNL of 0.87 LSB in the first drawn array.** The extracted weights were not binary. Each
+  bit's units now sit in pairs mirrored through the centre unit, placed by the extracted fringe of each
+  position, and a vss met2 plane covers the bottom-plate tracks, which had coupled to the top plates by
+  their length rather than by the bit's weight.
+- **Via on the MIM contact refused.** Magic refuses a via4 on the capacitor's contact, so each top plate
+  takes its via4 on a met4 tab above it.
+- **capm spacing.** The first unit pitch broke the kit's capm spacing rule in DRC.
+- **Bridge bottom-plate connection.** LVS caught a wrong connection of the bridge capacitor's bottom
+  plate in an early version of the script.
+- **Top-plate parasitic of `top_lsb` above budget.** The extracted `top_lsb` carries 0.60 Cu against the
+  plan's 0.15 Cu. The bridge trim was sized for the extracted
+  value (Cu + Cp/31), so the binary weights hold; the plan's budget itself is missed.
