@@ -130,24 +130,26 @@ alterparam t_test = 1u
 * step of one range bottom from VREF to ground measures that coupling, and a known charge from iq then
 * gives the node capacitance. The coarse points span the input range and the fine ones, 25 mV apart,
 * cover the band near 0.8 V where the boost charge was once shared.
+* The top plate is read 14 ns after the sampling edge, once the range drivers, which start only when the
+* range switches' NMOS halves are off, have settled at ss, -20 C.
 set q_min = 1e9
 set q_max = -1e9
 set fine_count = 0
 set step_max = 0
 set bend_max = 0
 alterparam t_fall = 60n
-alterparam t_r0 = 69n
-alterparam t_q = 75n
+alterparam t_r0 = 74n
+alterparam t_q = 80n
 alterparam i_q = 2u
 foreach vv 0.0 0.2 0.4 0.6 0.625 0.65 0.675 0.7 0.725 0.75 0.775 0.8 0.825 0.85 0.875 0.9 0.925 0.95 0.975 1.0 1.2
   alterparam vin_dc = $vv
   reset
-  tran 10p 88n
+  tran 10p 93n
   meas tran v_before find v(top) at=59.9n
-  meas tran v_after find v(top) at=68.9n
-  meas tran v_range find v(top) at=74.9n
-  meas tran v_charged find v(top) at=87.5n
-  meas tran v_ref find v(vref) at=68.9n
+  meas tran v_after find v(top) at=73.9n
+  meas tran v_range find v(top) at=79.9n
+  meas tran v_charged find v(top) at=92.5n
+  meas tran v_ref find v(vref) at=73.9n
   let k_unit = (v_after - v_range) / v_ref
   let c_top = 2u * 10.2n / (v_charged - v_range)
   let q = (v_after - v_before - 3 * k_unit * (v_ref - $vv)) * c_top * 1e15

@@ -1,4 +1,5 @@
-# Worst voltage between any two terminals of every device of sample_switch over its sampling edges.
+# Worst voltage between any two terminals of every device of sample_switch and cdac_switches over the
+# sampling edges.
 source [file join [file dirname [info script]] lib converter.tcl]
 
 namespace eval stress {
@@ -108,9 +109,11 @@ proc stress::read_devices {path name} {
 }
 
 # Bench vector of a subcircuit net: a port is the bench net of the same name (vss is ground), any other
-# net is reached through the instance.
-proc stress::vector {net ports} {
-  variable instance
+# net is reached through the instance, by default the sample switch's.
+proc stress::vector {net ports {instance ""}} {
+  if {$instance eq ""} {
+    set instance $stress::instance
+  }
   if {$net eq "vss"} {
     return 0
   }
@@ -120,12 +123,20 @@ proc stress::vector {net ports} {
   return $instance.$net
 }
 
+# The instance of a cell read by read_devices: its 'instance' entry, else the sample switch's.
+proc stress::instance_of {cell} {
+  if {[dict exists $cell instance]} {
+    return [dict get $cell instance]
+  }
+  return $stress::instance
+}
+
 # Every vector that the devices touch, ground left out.
 proc stress::vectors {cell} {
   set names {}
   foreach device [dict get $cell devices] {
     dict for {terminal net} [dict get $device terminals] {
-      set name [vector $net [dict get $cell ports]]
+      set name [vector $net [dict get $cell ports] [instance_of $cell]]
       if {$name ne "0" && $name ni $names} {
         lappend names $name
       }
@@ -187,8 +198,11 @@ proc stress::read_table {path} {
 # Worst |V| between two terminals over the whole run, for every device. Returns a list of dictionaries
 # (device, model, rating, pair, volts, time), one per device with its worst pair, largest ratio to the
 # rating first.
+# Devices of a cell with an 'instance' entry are named through it.
 proc stress::device_worst {cell columns} {
   set ports [dict get $cell ports]
+  set instance [instance_of $cell]
+  set prefix [expr {[dict exists $cell instance] ? "$instance." : ""}]
   set times [dict get $columns time]
   set zeros [lrepeat [llength $times] 0.0]
   set results {}
@@ -196,7 +210,7 @@ proc stress::device_worst {cell columns} {
     set terminals [dict get $device terminals]
     set waves {}
     dict for {terminal net} $terminals {
-      set name [vector $net $ports]
+      set name [vector $net $ports $instance]
       if {$name eq "0"} {
         dict set waves $terminal $zeros
       } elseif {[dict exists $columns $name]} {
@@ -205,7 +219,7 @@ proc stress::device_worst {cell columns} {
         error "no waveform of $name for [dict get $device name]"
       }
     }
-    set best [dict create device [dict get $device name] model [dict get $device model] \
+    set best [dict create device $prefix[dict get $device name] model [dict get $device model] \
       rating [dict get $device rating] pair "" volts -1.0 time 0]
     set names [dict keys $waves]
     for {set i 0} {$i < [llength $names]} {incr i} {
@@ -272,7 +286,7 @@ proc stress::search_word {vin vref} {
   return [list [expr {$word - 96}] 7]
 }
 
-proc stress::deck_text {cell table_names} {
+proc stress::deck_text {cell table_names {more_vectors {}}} {
   variable start_ns
   variable sample_ns
   variable connect_ns
@@ -284,7 +298,7 @@ proc stress::deck_text {cell table_names} {
   foreach port $ports {
     lappend nets [expr {$port eq "vss" ? 0 : $port}]
   }
-  set vectors [vectors $cell]
+  set vectors [lsort -unique [concat [vectors $cell] $more_vectors]]
   set saves {}
   foreach name $vectors {
     lappend saves "v($name)"
@@ -378,7 +392,9 @@ proc stress::deck_text {cell table_names} {
   lappend lines ".control"
   lappend lines "set wr_singlescale"
   lappend lines "set wr_vecnames"
-  lappend lines "save [join $saves { }] v(vcmp) v(cmp_in) v(vref)"
+  set watched [concat $saves [lmap name {vcmp cmp_in vref} {
+    expr {"v($name)" in $saves ? [continue] : "v($name)"}}]]
+  lappend lines "save [join $watched { }]"
   foreach {label vin} $table_names {
     set previous [previous_input $vin]
     lassign [search_word $previous $::env(SIGNOFF_VREF)] word range
@@ -429,6 +445,10 @@ proc stress::main {} {
   set root [file normalize [file join [file dirname [info script]] ..]]
   set folder $::env(SIGNOFF_DIR)
   set devices [read_devices [file join $root analog $cell.spice] $cell]
+  # The range switches of cdac_switches share vs and their NMOS gates rise to AVDD, so they are held to
+  # the same ratings
+  set ranges [read_devices [file join $root analog cdac_switches.spice] cdac_switches]
+  dict set ranges instance xrange
   set cases {1p2 1.2 1p3 1.3 1p4 1.4 1p5 1.5 0p0 0.0 m0p1 -0.1}
 
   set channel [open [file join $folder .spiceinit] w]
@@ -436,7 +456,7 @@ proc stress::main {} {
   close $channel
   set deck [file join $folder switch_stress.sp]
   set channel [open $deck w]
-  puts $channel [deck_text $devices $cases]
+  puts $channel [deck_text $devices $cases [vectors $ranges]]
   close $channel
   set log [file join $folder switch_stress.log]
   set text [converter::run_ngspice $deck $log {{[Ee]rror:} {no such vector}}]
@@ -446,12 +466,13 @@ proc stress::main {} {
       error "no VCMP kick measured at VIN $vin (see $log)"
     }
     set columns [read_table [file join $folder stress_$label.txt]]
-    foreach name [vectors $devices] {
+    foreach name [concat [vectors $devices] [vectors $ranges]] {
       if {![dict exists $columns $name]} {
         error "stress_$label.txt has no vector $name"
       }
     }
-    report $label [device_worst $devices $columns]
+    report $label [lsort -decreasing -command stress::compare_ratio \
+      [concat [device_worst $devices $columns] [device_worst $ranges $columns]]]
     puts [format "vcmp_kick_mv_%s = %.3f" $label $kick]
   }
 }

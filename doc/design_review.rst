@@ -124,11 +124,11 @@ project's open list (``signoff/pending``).
      - Device voltages of the bootstrap reached 1.98 to 2.04 V on edges at ff, 1.89 V.
      - Moderate
      - Thick-oxide devices wherever a node rises above AVDD, small capacitors on two logic nodes whose
-       fan-out coupled them beyond the rails, strong drivers and capacitors on the mux gates, and a
-       dummy on ``vs`` in ``cdac_switches``. The last two came from ``switch_stress`` once its second
+       fan-out coupled them beyond the rails, strong drivers and capacitors on the mux gates and on the
+       range-switch gates, and a dummy on ``vs`` in ``cdac_switches``. The last two came from ``switch_stress`` once its second
        track edge started from the far end of the range.
-     - ``switch_stress``, the worst terminal-pair voltage of every device of ``sample_switch`` over
-       both track edges and both connect edges at VIN = 1.2 V (own row ``switch_terminal_stress``,
+     - ``switch_stress``, the worst terminal-pair voltage of every device of ``sample_switch`` and
+       ``cdac_switches`` over both track edges and both connect edges at VIN = 1.2 V (own row ``switch_terminal_stress``,
        1.95 V, every corner; ``switch_thick_stress`` for the 5 V devices), and at 0 V and 1.3 to 1.5 V
        in its log.
    * - V3

@@ -134,6 +134,13 @@ test device_worst-5 {a device whose net has no waveform fails} -body {
   stress::device_worst $cell [dict remove $columns xswitch.mid]
 } -returnCodes error -match glob -result {no waveform of xswitch.mid for xn1}
 
+test device_worst-6 {a cell with an instance of its own reads its nets and names its devices through it} -body {
+  set text " time v(a) v(xrange.g) v(xrange.mid) v(avdd) v(b)\n 0 0 0.5 0 1.8 0\n 1e-9 1.0 1.9 0.4 1.8 0\n"
+  set other [dict replace $cell instance xrange]
+  set result [lindex [stress::device_worst $other [stress::read_table [write_file table11.txt $text]]] 0]
+  list [dict get $result device] [dict get $result pair] [lsort [stress::vectors $other]]
+} -result {xrange.xn1 gb {a avdd b xrange.g xrange.mid}}
+
 test worst_of-1 {the worst device of each rating} -body {
   set results [stress::device_worst $cell $columns]
   list [dict get [stress::worst_of $results 1.95] device] [dict get [stress::worst_of $results 5.5] device] \

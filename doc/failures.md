@@ -58,7 +58,19 @@ raw-code bow, come from scratch ngspice runs of the blocks outside the project, 
   charge into `vs` and took it 60 mV below ground at VIN = 0, ff_hot, which put 1.951 V on the mux PMOS
   junctions. A 0.25 pF capacitor on `vs` fixed the dip but slowed tracking from 0.090 to 0.139 LSB of
   residue at ss_cold, and was removed. A half-width NMOS dummy on `vs` with the opposite gate now takes
-  the charge back: 1.944 V worst at VIN = 0 and 1.943 V at 1.2 V.
+  the charge back.
+- **Range-switch gates beyond the rails.** Once the NMOS gates of the range switches swung to AVDD (see
+  Sampling linearity at ss_cold), `switch_stress`, which now also reads every device of `cdac_switches`,
+  found 2.01 to 2.03 V at ff_hot: full-scale steps on `vs` coupled through the NMOS and dummy channels
+  into their AVDD gates, and the level shifter's fast side kicked its slow side below ground. The dummy
+  gate first came from the shifter's fast side and turned on 1 ns before the NMOS turned off, which took
+  `vs` to -0.07 V. The NMOS halves are now 4 um (the full gate drive needs no more), each gate has a
+  strong inverter and a MIM capacitor, the shifter's nodes have small capacitors, the dummy's gate is
+  inverted from the NMOS gate itself, and the range drivers start only once that gate is low. The worst
+  pair is 1.943 V at VIN = 1.2 V and 1.945 V at 0 V (`switch_stress`, ff_hot). The drivers now settle
+  the range bottoms about 11 ns after `track` falls at ss_cold, within the 15.6 ns before `connect`; the
+  `sample_switch` injection read, which needs them settled, moved from 9 to 14 ns after the sampling edge
+  when it read +213 fC at VIN = 0, ss_cold.
 
 ## Preamplifier and replica bias
 
@@ -150,8 +162,8 @@ raw-code bow, come from scratch ngspice runs of the blocks outside the project, 
   times as large (the step unchanged, scratch decks in the run folder). The step sat where the
   range-switch NMOS, whose gate rose only to VREF, stops conducting at ss, -20 C, while the PMOS half is
   still weak, so the range bottoms trailed `vs` at the sampling edge. The NMOS gates now swing to AVDD
-  through a level shifter in `cdac_switches`: the step is gone (largest bend 0.04 fC) and the INL is
-  0.357, 0.434 and 0.373 LSB at ss_cold, tt and ff_hot.
+  through a level shifter in `cdac_switches`, and the step is gone: the INL is 0.335, 0.409 and 0.360 LSB
+  at ss_cold, tt and ff_hot in the `sample_switch` runs of the final netlist.
 
 ## DAC layout
 
