@@ -18,7 +18,7 @@ and the project's own rows, judged at the crossing. DVDD stays at 1.8 V and VREF
 | ss_cold_low_passives | ss | -20 C | 1.71 V | low |
 | ff_hot_high_passives | ff | 85 C | 1.89 V | high |
 
-46 lines ran on 2026-12-24 18:08 UTC. Every row was met.
+46 lines ran on 2026-12-24 19:57 UTC. Every row was met.
 
 ## Blocks
 
@@ -27,29 +27,29 @@ seeds at each crossing, so its sigma rows are judged as in CI.
 
 | Block | Bench | Corner | Figures | Verdict | Command |
 |---|---|---|---|---|---|
-| sample_switch | sample_switch | ss_cold_high_supply | path_max_ohm 2403, track_error_lsb 0.04523, track_error_cross_lsb 0.02389, static_inl_pp_lsb 0.2885, qinj_span_fc 6.036, hold_droop_lsb 0.00105 | tracking_path met on the schematic (2403.4 ohm); tracking_settling met on the schematic (0.0452269 LSB); sampling_linearity met on the schematic (0.288486 LSB) | `signoff sim benches/crossings.toml sample_switch --corner ss_cold_high_supply --schematic -j 1 --out build/work/crossings/sample_switch.ss_cold_high_supply` |
+| sample_switch | sample_switch | ss_cold_high_supply | path_max_ohm 2403, track_error_lsb 0.04267, track_error_cross_lsb 0.0227, static_inl_pp_lsb 0.269, qinj_span_fc 5.683, hold_droop_lsb 0.001145 | tracking_path met on the schematic (2403.4 ohm); tracking_settling met on the schematic (0.0426668 LSB); sampling_linearity met on the schematic (0.268962 LSB) | `signoff sim benches/crossings.toml sample_switch --corner ss_cold_high_supply --schematic -j 1 --out build/work/crossings/sample_switch.ss_cold_high_supply` |
 | preamp | preamp_noise | ss_cold_high_supply | gain 43.89, noise_uv 187.9 | preamp_noise met on the schematic (187.933 uV) | `signoff sim benches/crossings.toml preamp_noise --corner ss_cold_high_supply --schematic -j 1 --out build/work/crossings/preamp_noise.ss_cold_high_supply` |
 | replica_bias | bias_loop | ss_cold_high_supply | phase_margin_deg 79.94, crossover_mhz 8.793 | bias_stability met on the schematic (79.9445 deg) | `signoff sim benches/crossings.toml bias_loop --corner ss_cold_high_supply --schematic -j 1 --out build/work/crossings/bias_loop.ss_cold_high_supply` |
 | replica_bias | bias_startup | ss_cold_high_supply | settle_us 0.09586, settle_fine_us 0.1494, vcmp_settle_us 0.2834 | bias_startup met on the schematic (0.095864 us); vcmp_settle met on the schematic (0.283447 us); bias_settle_fine met on the schematic (0.14944 us) | `signoff sim benches/crossings.toml bias_startup --corner ss_cold_high_supply --schematic -j 1 --out build/work/crossings/bias_startup.ss_cold_high_supply` |
-| comparator | comparator_decision | ss_cold_high_supply | decision_ns 0.5717, overdrive_mv 0.6 | decision_time met on the schematic (0.571665 ns) | `signoff sim benches/crossings.toml comparator_decision --corner ss_cold_high_supply --schematic -j 1 --out build/work/crossings/comparator_decision.ss_cold_high_supply` |
+| comparator | comparator_decision | ss_cold_high_supply | decision_ns 0.5718, overdrive_mv 0.6 | decision_time met on the schematic (0.571813 ns) | `signoff sim benches/crossings.toml comparator_decision --corner ss_cold_high_supply --schematic -j 1 --out build/work/crossings/comparator_decision.ss_cold_high_supply` |
 | comparator | comparator_offset | ss_cold_high_supply | offset_mv -4.358 to 4.446, preamp_offset_mv -4.394 to 4.313, preamp_gain 41.64 to 46 | comparator_offset_sigma met on the schematic (2.215494 mV); preamp_offset_sigma met on the schematic (2.190932 mV) | `signoff sim benches/crossings.toml comparator_offset --corner ss_cold_high_supply --schematic -j 1 --out build/work/crossings/comparator_offset.ss_cold_high_supply --samples 30` |
-| sample_switch | sample_switch | ff_hot_low_supply | path_max_ohm 2494, track_error_lsb 0.02048, track_error_cross_lsb 0.001963, static_inl_pp_lsb 0.1504, qinj_span_fc 5.965, hold_droop_lsb 0.0544 | tracking_path met on the schematic (2494.4 ohm); tracking_settling met on the schematic (0.0204801 LSB); sampling_linearity met on the schematic (0.150381 LSB) | `signoff sim benches/crossings.toml sample_switch --corner ff_hot_low_supply --schematic -j 1 --out build/work/crossings/sample_switch.ff_hot_low_supply` |
+| sample_switch | sample_switch | ff_hot_low_supply | path_max_ohm 2494, track_error_lsb 0.01963, track_error_cross_lsb 0.001536, static_inl_pp_lsb 0.1491, qinj_span_fc 5.92, hold_droop_lsb 0.0545 | tracking_path met on the schematic (2494.4 ohm); tracking_settling met on the schematic (0.0196268 LSB); sampling_linearity met on the schematic (0.149083 LSB) | `signoff sim benches/crossings.toml sample_switch --corner ff_hot_low_supply --schematic -j 1 --out build/work/crossings/sample_switch.ff_hot_low_supply` |
 | preamp | preamp_noise | ff_hot_low_supply | gain 18.7, noise_uv 325.3 | preamp_noise met on the schematic (325.324 uV) | `signoff sim benches/crossings.toml preamp_noise --corner ff_hot_low_supply --schematic -j 1 --out build/work/crossings/preamp_noise.ff_hot_low_supply` |
 | replica_bias | bias_loop | ff_hot_low_supply | phase_margin_deg 84.59, crossover_mhz 7.014 | bias_stability met on the schematic (84.5944 deg) | `signoff sim benches/crossings.toml bias_loop --corner ff_hot_low_supply --schematic -j 1 --out build/work/crossings/bias_loop.ff_hot_low_supply` |
 | replica_bias | bias_startup | ff_hot_low_supply | settle_us 0.06852, settle_fine_us 0.1209, vcmp_settle_us 0.1857 | bias_startup met on the schematic (0.0685151 us); vcmp_settle met on the schematic (0.185678 us); bias_settle_fine met on the schematic (0.120946 us) | `signoff sim benches/crossings.toml bias_startup --corner ff_hot_low_supply --schematic -j 1 --out build/work/crossings/bias_startup.ff_hot_low_supply` |
-| comparator | comparator_decision | ff_hot_low_supply | decision_ns 0.4956, overdrive_mv 0.6 | decision_time met on the schematic (0.495604 ns) | `signoff sim benches/crossings.toml comparator_decision --corner ff_hot_low_supply --schematic -j 1 --out build/work/crossings/comparator_decision.ff_hot_low_supply` |
+| comparator | comparator_decision | ff_hot_low_supply | decision_ns 0.4954, overdrive_mv 0.6 | decision_time met on the schematic (0.495398 ns) | `signoff sim benches/crossings.toml comparator_decision --corner ff_hot_low_supply --schematic -j 1 --out build/work/crossings/comparator_decision.ff_hot_low_supply` |
 | comparator | comparator_offset | ff_hot_low_supply | offset_mv -4.622 to 4.637, preamp_offset_mv -4.761 to 4.228, preamp_gain 17.72 to 19.67 | comparator_offset_sigma met on the schematic (2.372673 mV); preamp_offset_sigma met on the schematic (2.262532 mV) | `signoff sim benches/crossings.toml comparator_offset --corner ff_hot_low_supply --schematic -j 1 --out build/work/crossings/comparator_offset.ff_hot_low_supply --samples 30` |
-| sample_switch | sample_switch | ss_cold_low_passives | path_max_ohm 2593, track_error_lsb 0.01792, track_error_cross_lsb 0.0163, static_inl_pp_lsb 0.2708, qinj_span_fc 5.815, hold_droop_lsb 0.0005802 | tracking_path met on the schematic (2593.21 ohm); tracking_settling met on the schematic (0.0179201 LSB); sampling_linearity met on the schematic (0.270848 LSB) | `signoff sim benches/crossings.toml sample_switch --corner ss_cold_low_passives --schematic -j 1 --out build/work/crossings/sample_switch.ss_cold_low_passives` |
+| sample_switch | sample_switch | ss_cold_low_passives | path_max_ohm 2593, track_error_lsb 0.01707, track_error_cross_lsb 0.01587, static_inl_pp_lsb 0.2646, qinj_span_fc 5.809, hold_droop_lsb 0.0006769 | tracking_path met on the schematic (2593.2 ohm); tracking_settling met on the schematic (0.0170667 LSB); sampling_linearity met on the schematic (0.264554 LSB) | `signoff sim benches/crossings.toml sample_switch --corner ss_cold_low_passives --schematic -j 1 --out build/work/crossings/sample_switch.ss_cold_low_passives` |
 | preamp | preamp_noise | ss_cold_low_passives | gain 28.12, noise_uv 224.6 | preamp_noise met on the schematic (224.615 uV) | `signoff sim benches/crossings.toml preamp_noise --corner ss_cold_low_passives --schematic -j 1 --out build/work/crossings/preamp_noise.ss_cold_low_passives` |
 | replica_bias | bias_loop | ss_cold_low_passives | phase_margin_deg 82.02, crossover_mhz 7.989 | bias_stability met on the schematic (82.0209 deg) | `signoff sim benches/crossings.toml bias_loop --corner ss_cold_low_passives --schematic -j 1 --out build/work/crossings/bias_loop.ss_cold_low_passives` |
 | replica_bias | bias_startup | ss_cold_low_passives | settle_us 0.1043, settle_fine_us 0.1514, vcmp_settle_us 0.2148 | bias_startup met on the schematic (0.104274 us); vcmp_settle met on the schematic (0.214838 us); bias_settle_fine met on the schematic (0.151351 us) | `signoff sim benches/crossings.toml bias_startup --corner ss_cold_low_passives --schematic -j 1 --out build/work/crossings/bias_startup.ss_cold_low_passives` |
-| comparator | comparator_decision | ss_cold_low_passives | decision_ns 0.6909, overdrive_mv 0.6 | decision_time met on the schematic (0.690899 ns) | `signoff sim benches/crossings.toml comparator_decision --corner ss_cold_low_passives --schematic -j 1 --out build/work/crossings/comparator_decision.ss_cold_low_passives` |
+| comparator | comparator_decision | ss_cold_low_passives | decision_ns 0.6909, overdrive_mv 0.6 | decision_time met on the schematic (0.6909 ns) | `signoff sim benches/crossings.toml comparator_decision --corner ss_cold_low_passives --schematic -j 1 --out build/work/crossings/comparator_decision.ss_cold_low_passives` |
 | comparator | comparator_offset | ss_cold_low_passives | offset_mv -4.49 to 4.504, preamp_offset_mv -4.556 to 4.28, preamp_gain 26.47 to 29.65 | comparator_offset_sigma met on the schematic (2.271665 mV); preamp_offset_sigma met on the schematic (2.222594 mV) | `signoff sim benches/crossings.toml comparator_offset --corner ss_cold_low_passives --schematic -j 1 --out build/work/crossings/comparator_offset.ss_cold_low_passives --samples 30` |
-| sample_switch | sample_switch | ff_hot_high_passives | path_max_ohm 2386, track_error_lsb 0.05717, track_error_cross_lsb 0.02483, static_inl_pp_lsb 0.118, qinj_span_fc 6.068, hold_droop_lsb 0.04109 | tracking_path met on the schematic (2386.3 ohm); tracking_settling met on the schematic (0.0571736 LSB); sampling_linearity met on the schematic (0.118 LSB) | `signoff sim benches/crossings.toml sample_switch --corner ff_hot_high_passives --schematic -j 1 --out build/work/crossings/sample_switch.ff_hot_high_passives` |
+| sample_switch | sample_switch | ff_hot_high_passives | path_max_ohm 2386, track_error_lsb 0.05291, track_error_cross_lsb 0.0221, static_inl_pp_lsb 0.1086, qinj_span_fc 5.879, hold_droop_lsb 0.04109 | tracking_path met on the schematic (2386.3 ohm); tracking_settling met on the schematic (0.0529069 LSB); sampling_linearity met on the schematic (0.108583 LSB) | `signoff sim benches/crossings.toml sample_switch --corner ff_hot_high_passives --schematic -j 1 --out build/work/crossings/sample_switch.ff_hot_high_passives` |
 | preamp | preamp_noise | ff_hot_high_passives | gain 29.13, noise_uv 265.9 | preamp_noise met on the schematic (265.921 uV) | `signoff sim benches/crossings.toml preamp_noise --corner ff_hot_high_passives --schematic -j 1 --out build/work/crossings/preamp_noise.ff_hot_high_passives` |
 | replica_bias | bias_loop | ff_hot_high_passives | phase_margin_deg 82.96, crossover_mhz 7.621 | bias_stability met on the schematic (82.9559 deg) | `signoff sim benches/crossings.toml bias_loop --corner ff_hot_high_passives --schematic -j 1 --out build/work/crossings/bias_loop.ff_hot_high_passives` |
 | replica_bias | bias_startup | ff_hot_high_passives | settle_us 0.0726, settle_fine_us 0.1332, vcmp_settle_us 0.2442 | bias_startup met on the schematic (0.0726001 us); vcmp_settle met on the schematic (0.244184 us); bias_settle_fine met on the schematic (0.133168 us) | `signoff sim benches/crossings.toml bias_startup --corner ff_hot_high_passives --schematic -j 1 --out build/work/crossings/bias_startup.ff_hot_high_passives` |
-| comparator | comparator_decision | ff_hot_high_passives | decision_ns 0.4324, overdrive_mv 0.6 | decision_time met on the schematic (0.432367 ns) | `signoff sim benches/crossings.toml comparator_decision --corner ff_hot_high_passives --schematic -j 1 --out build/work/crossings/comparator_decision.ff_hot_high_passives` |
+| comparator | comparator_decision | ff_hot_high_passives | decision_ns 0.4325, overdrive_mv 0.6 | decision_time met on the schematic (0.432522 ns) | `signoff sim benches/crossings.toml comparator_decision --corner ff_hot_high_passives --schematic -j 1 --out build/work/crossings/comparator_decision.ff_hot_high_passives` |
 | comparator | comparator_offset | ff_hot_high_passives | offset_mv -4.475 to 4.505, preamp_offset_mv -4.558 to 4.269, preamp_gain 27.82 to 30.5 | comparator_offset_sigma met on the schematic (2.262317 mV); preamp_offset_sigma met on the schematic (2.214399 mV) | `signoff sim benches/crossings.toml comparator_offset --corner ff_hot_high_passives --schematic -j 1 --out build/work/crossings/comparator_offset.ff_hot_high_passives --samples 30` |
 
 ## Converter cases
@@ -64,15 +64,15 @@ held at 0.5 to 0.7 V or stepping to 0.6 V.
 
 | Block | Bench | Corner | Figures | Verdict | Command |
 |---|---|---|---|---|---|
-| converter | adc_far_input | ss_cold_high_supply | far_over 1, next_full_error_lsb 1, near_over 0, near_error_lsb 1, vcmp_shift_uv 350, next_vcmp_shift_uv 346 | far_input_over met on the schematic (1); far_input_next_full met on the schematic (1 LSB) | `signoff sim benches/crossings.toml adc_far_input --corner ss_cold_high_supply --schematic -j 1 --out build/work/crossings/adc_far_input.ss_cold_high_supply` |
-| converter | adc_far_input | ff_hot_low_supply | far_over 1, next_full_error_lsb 1, near_over 0, near_error_lsb 1, vcmp_shift_uv 987, next_vcmp_shift_uv 852 | far_input_over met on the schematic (1); far_input_next_full met on the schematic (1 LSB) | `signoff sim benches/crossings.toml adc_far_input --corner ff_hot_low_supply --schematic -j 1 --out build/work/crossings/adc_far_input.ff_hot_low_supply` |
-| converter | adc_far_input | ss_cold_low_passives | far_over 1, next_full_error_lsb 1, near_over 0, near_error_lsb 0, vcmp_shift_uv 1050, next_vcmp_shift_uv 931 | far_input_over met on the schematic (1); far_input_next_full met on the schematic (1 LSB) | `signoff sim benches/crossings.toml adc_far_input --corner ss_cold_low_passives --schematic -j 1 --out build/work/crossings/adc_far_input.ss_cold_low_passives` |
-| converter | adc_far_input | ff_hot_high_passives | far_over 1, next_full_error_lsb 1, near_over 0, near_error_lsb 1, vcmp_shift_uv 392, next_vcmp_shift_uv 258 | far_input_over met on the schematic (1); far_input_next_full met on the schematic (1 LSB) | `signoff sim benches/crossings.toml adc_far_input --corner ff_hot_high_passives --schematic -j 1 --out build/work/crossings/adc_far_input.ff_hot_high_passives` |
-| cdac_switches | range_tracking | ss_cold | range_residue_lsb 2.412e-06, bottom_settle_ns 3.568, bottom_lag_mv 3.015e-05, top_residue_lsb 0.01604 | range_bottom_tracking met on the schematic (2.41211e-06 LSB); range_bottom_settling met on the schematic (3.56823 ns) | `signoff sim benches/crossings.toml range_tracking --corner ss_cold --schematic -j 1 --out build/work/crossings/range_tracking.ss_cold` |
-| cdac_switches | range_tracking | ss_cold_high_supply | range_residue_lsb 6.557e-06, bottom_settle_ns 3.349, bottom_lag_mv 8.195e-05, top_residue_lsb 0.01357 | range_bottom_tracking met on the schematic (6.55727e-06 LSB); range_bottom_settling met on the schematic (3.34909 ns) | `signoff sim benches/crossings.toml range_tracking --corner ss_cold_high_supply --schematic -j 1 --out build/work/crossings/range_tracking.ss_cold_high_supply` |
-| cdac_switches | range_tracking | ff_hot_low_supply | range_residue_lsb 9.934e-05, bottom_settle_ns 2.049, bottom_lag_mv 0.001242, top_residue_lsb 0.03627 | range_bottom_tracking met on the schematic (9.93387e-05 LSB); range_bottom_settling met on the schematic (2.04884 ns) | `signoff sim benches/crossings.toml range_tracking --corner ff_hot_low_supply --schematic -j 1 --out build/work/crossings/range_tracking.ff_hot_low_supply` |
-| cdac_switches | range_tracking | ss_cold_low_passives | range_residue_lsb 2.37e-06, bottom_settle_ns 3.524, bottom_lag_mv 2.962e-05, top_residue_lsb 0.01212 | range_bottom_tracking met on the schematic (2.37003e-06 LSB); range_bottom_settling met on the schematic (3.52366 ns) | `signoff sim benches/crossings.toml range_tracking --corner ss_cold_low_passives --schematic -j 1 --out build/work/crossings/range_tracking.ss_cold_low_passives` |
-| cdac_switches | range_tracking | ff_hot_high_passives | range_residue_lsb 8.272e-05, bottom_settle_ns 2.052, bottom_lag_mv 0.001034, top_residue_lsb 0.03183 | range_bottom_tracking met on the schematic (8.27176e-05 LSB); range_bottom_settling met on the schematic (2.05208 ns) | `signoff sim benches/crossings.toml range_tracking --corner ff_hot_high_passives --schematic -j 1 --out build/work/crossings/range_tracking.ff_hot_high_passives` |
+| converter | adc_far_input | ss_cold_high_supply | far_over 1, next_full_error_lsb 1, near_over 0, near_error_lsb 1, vcmp_shift_uv 361, next_vcmp_shift_uv 346 | far_input_over met on the schematic (1); far_input_next_full met on the schematic (1 LSB) | `signoff sim benches/crossings.toml adc_far_input --corner ss_cold_high_supply --schematic -j 1 --out build/work/crossings/adc_far_input.ss_cold_high_supply` |
+| converter | adc_far_input | ff_hot_low_supply | far_over 1, next_full_error_lsb 1, near_over 0, near_error_lsb 1, vcmp_shift_uv 1004, next_vcmp_shift_uv 866 | far_input_over met on the schematic (1); far_input_next_full met on the schematic (1 LSB) | `signoff sim benches/crossings.toml adc_far_input --corner ff_hot_low_supply --schematic -j 1 --out build/work/crossings/adc_far_input.ff_hot_low_supply` |
+| converter | adc_far_input | ss_cold_low_passives | far_over 1, next_full_error_lsb 1, near_over 0, near_error_lsb 0, vcmp_shift_uv 1044, next_vcmp_shift_uv 929 | far_input_over met on the schematic (1); far_input_next_full met on the schematic (1 LSB) | `signoff sim benches/crossings.toml adc_far_input --corner ss_cold_low_passives --schematic -j 1 --out build/work/crossings/adc_far_input.ss_cold_low_passives` |
+| converter | adc_far_input | ff_hot_high_passives | far_over 1, next_full_error_lsb 1, near_over 0, near_error_lsb 1, vcmp_shift_uv 388, next_vcmp_shift_uv 257 | far_input_over met on the schematic (1); far_input_next_full met on the schematic (1 LSB) | `signoff sim benches/crossings.toml adc_far_input --corner ff_hot_high_passives --schematic -j 1 --out build/work/crossings/adc_far_input.ff_hot_high_passives` |
+| cdac_switches | range_tracking | ss_cold | range_residue_lsb 5.757e-07, bottom_settle_ns 3.894, bottom_lag_mv 7.196e-06, top_residue_lsb 0.01562 | range_bottom_tracking met on the schematic (5.75734e-07 LSB); range_bottom_settling met on the schematic (3.89364 ns) | `signoff sim benches/crossings.toml range_tracking --corner ss_cold --schematic -j 1 --out build/work/crossings/range_tracking.ss_cold` |
+| cdac_switches | range_tracking | ss_cold_high_supply | range_residue_lsb 2.193e-06, bottom_settle_ns 3.633, bottom_lag_mv 2.741e-05, top_residue_lsb 0.01331 | range_bottom_tracking met on the schematic (2.19303e-06 LSB); range_bottom_settling met on the schematic (3.63316 ns) | `signoff sim benches/crossings.toml range_tracking --corner ss_cold_high_supply --schematic -j 1 --out build/work/crossings/range_tracking.ss_cold_high_supply` |
+| cdac_switches | range_tracking | ff_hot_low_supply | range_residue_lsb 0.00023, bottom_settle_ns 2.287, bottom_lag_mv 0.002875, top_residue_lsb 0.03644 | range_bottom_tracking met on the schematic (0.000230033 LSB); range_bottom_settling met on the schematic (2.2871 ns) | `signoff sim benches/crossings.toml range_tracking --corner ff_hot_low_supply --schematic -j 1 --out build/work/crossings/range_tracking.ff_hot_low_supply` |
+| cdac_switches | range_tracking | ss_cold_low_passives | range_residue_lsb 1.917e-06, bottom_settle_ns 3.649, bottom_lag_mv 2.396e-05, top_residue_lsb 0.01203 | range_bottom_tracking met on the schematic (1.91682e-06 LSB); range_bottom_settling met on the schematic (3.64948 ns) | `signoff sim benches/crossings.toml range_tracking --corner ss_cold_low_passives --schematic -j 1 --out build/work/crossings/range_tracking.ss_cold_low_passives` |
+| cdac_switches | range_tracking | ff_hot_high_passives | range_residue_lsb 0.000191, bottom_settle_ns 2.325, bottom_lag_mv 0.002387, top_residue_lsb 0.03234 | range_bottom_tracking met on the schematic (0.000190982 LSB); range_bottom_settling met on the schematic (2.32485 ns) | `signoff sim benches/crossings.toml range_tracking --corner ff_hot_high_passives --schematic -j 1 --out build/work/crossings/range_tracking.ff_hot_high_passives` |
 
 ## Preamplifier gain
 
@@ -83,12 +83,12 @@ next strobe after an 11 LSB step on cmp_in, against a run without a step.
 | Corner | Gain | Noise (uV) | Decision at 0.6 mV (ns) | VCMP kick, step up (uV) | VCMP kick, step down (uV) |
 |---|---|---|---|---|---|
 | tt | 29.5 | 241.5 | 0.5326 | -3.2 | 8.4 |
-| ss_cold | 31.55 | 207 | 0.6896 | -28.7 | 34.8 |
+| ss_cold | 31.55 | 207 | 0.6894 | -28.7 | 34.8 |
 | ff_hot | 25.63 | 290.9 | 0.4336 | 24 | -20.3 |
-| ss_cold_high_supply | 43.89 | 187.9 | 0.5717 | -47.8 | 53 |
-| ff_hot_low_supply | 18.7 | 325.3 | 0.4956 | 32.1 | -27.5 |
+| ss_cold_high_supply | 43.89 | 187.9 | 0.5718 | -47.8 | 53 |
+| ff_hot_low_supply | 18.7 | 325.3 | 0.4954 | 32.1 | -27.5 |
 | ss_cold_low_passives | 28.12 | 224.6 | 0.6909 | 18.1 | -12.4 |
-| ff_hot_high_passives | 29.13 | 265.9 | 0.4324 | -23.1 | 27.7 |
+| ff_hot_high_passives | 29.13 | 265.9 | 0.4325 | -23.1 | 27.7 |
 
 | Block | Bench | Corner | Figures | Verdict | Command |
 |---|---|---|---|---|---|
@@ -102,6 +102,6 @@ next strobe after an 11 LSB step on cmp_in, against a run without a step.
 | preamp | preamp_noise | tt | gain 29.5, noise_uv 241.5 | preamp_noise met on the schematic (241.505 uV) | `signoff sim benches/crossings.toml preamp_noise --corner tt --schematic -j 1 --out build/work/crossings/preamp_noise.tt` |
 | comparator | comparator_decision | tt | decision_ns 0.5326, overdrive_mv 0.6 | decision_time met on the schematic (0.532556 ns) | `signoff sim benches/crossings.toml comparator_decision --corner tt --schematic -j 1 --out build/work/crossings/comparator_decision.tt` |
 | preamp | preamp_noise | ss_cold | gain 31.55, noise_uv 207 | preamp_noise met on the schematic (207.021 uV) | `signoff sim benches/crossings.toml preamp_noise --corner ss_cold --schematic -j 1 --out build/work/crossings/preamp_noise.ss_cold` |
-| comparator | comparator_decision | ss_cold | decision_ns 0.6896, overdrive_mv 0.6 | decision_time met on the schematic (0.689551 ns) | `signoff sim benches/crossings.toml comparator_decision --corner ss_cold --schematic -j 1 --out build/work/crossings/comparator_decision.ss_cold` |
+| comparator | comparator_decision | ss_cold | decision_ns 0.6894, overdrive_mv 0.6 | decision_time met on the schematic (0.689404 ns) | `signoff sim benches/crossings.toml comparator_decision --corner ss_cold --schematic -j 1 --out build/work/crossings/comparator_decision.ss_cold` |
 | preamp | preamp_noise | ff_hot | gain 25.63, noise_uv 290.9 | preamp_noise met on the schematic (290.911 uV) | `signoff sim benches/crossings.toml preamp_noise --corner ff_hot --schematic -j 1 --out build/work/crossings/preamp_noise.ff_hot` |
 | comparator | comparator_decision | ff_hot | decision_ns 0.4336, overdrive_mv 0.6 | decision_time met on the schematic (0.433586 ns) | `signoff sim benches/crossings.toml comparator_decision --corner ff_hot --schematic -j 1 --out build/work/crossings/comparator_decision.ff_hot` |

@@ -68,7 +68,7 @@ raw-code bow, come from scratch ngspice runs of the blocks outside the project, 
   strong inverter and a MIM capacitor, the shifter's nodes have small capacitors, the dummy's gate is
   inverted from the NMOS gate itself, and the range drivers start only once that gate is low. The worst
   pair is 1.943 V at VIN = 1.2 V and 1.945 V at 0 V (`switch_stress`, ff_hot). The drivers now settle
-  the range bottoms about 11 ns after `track` falls at ss_cold, within the 15.6 ns before `connect`; the
+  the range bottoms about 12 ns after `track` falls at ss_cold, within the 15.6 ns before `connect`; the
   `sample_switch` injection read, which needs them settled, moved from 9 to 14 ns after the sampling edge
   when it read +213 fC at VIN = 0, ss_cold.
 
