@@ -60,7 +60,7 @@ set channel [open $script w]
 puts $channel "set terminal pngcairo size 720,420 font ',10'
 set grid
 set output '$root/doc/code_error.png'
-set title 'Code error after calibration at N = 1, schematic, tt'
+set title 'Code error after calibration at N = 1, extracted DAC, tt'
 set xlabel 'input (LSB)'
 set ylabel 'code - VIN*1024/VREF (LSB)'
 set yrange \[-3:3\]
@@ -68,7 +68,7 @@ plot '$build/adc_window.dat' using 1:2 with points pt 7 title 'window codes', \\
      '$build/adc_full.dat' using 1:2 with points pt 5 title 'full-range codes', \\
      2 with lines dt 2 lc rgb 'red' title 'limit', -2 with lines dt 2 lc rgb 'red' notitle
 set output '$root/doc/sample_switch.png'
-set title 'Sample switch against VIN, schematic'
+set title 'Sample switch against VIN, schematic switch with the extracted DAC'
 set xlabel 'VIN (V)'
 set ylabel 'on-resistance (ohm)'
 set y2label 'charge injected onto top (fC)'

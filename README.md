@@ -23,8 +23,8 @@ counts, and the PMOS half of a transmission gate adds a channel charge that appe
 0.5 V. `make tg-compare` runs the same `sample_switch` testbench on the bootstrapped switch, on the
 earlier transmission gate and on a variant whose PMOS opens first, and records the figures in
 `doc/sample_switch_tg.md`. With the schematic array on all three, the transmission gate's sampled charge
-bends by 1.43 to 2.55 raw LSB peak to peak over tt, ss_cold and ff_hot (up to 3.04 when its PMOS opens
-first), against 0.18 to 0.29 LSB for the bootstrapped switch and the 0.6 LSB of the own row
+bends by 1.34 to 2.45 raw LSB peak to peak over tt, ss_cold and ff_hot (up to 3.07 when its PMOS opens
+first), against 0.18 to 0.27 LSB for the bootstrapped switch and the 0.6 LSB of the own row
 `sampling_linearity`. The tracking paths are alike (2.34 to 2.81 kohm against 2.40 to 2.57 kohm).
 
 ```
@@ -58,49 +58,64 @@ that interlock.
 
 ## Results
 
-Figures of the last whole run of `make test` on a clean clone (`signoff run signoff/tupwin.toml`, corners
-tt, ss_cold and ff_hot). Every analog block is a schematic with junction areas and estimated wire
-loads. No layout is drawn yet and the model is not built yet, so no figure below is extracted or from
-the model. Mismatch rows use fixed seeds at tt.
+Figures of the last whole run of `.ci/run` on a clean clone of this landing (`make`, then `make test`:
+`signoff run` on `signoff/cdac.toml` and on `signoff/tupwin.toml` at tt, ss_cold and ff_hot; 8.2 minutes
+on 8 cores). The DAC array with its drivers is the extracted layout in every testbench that holds it
+("extracted" below); the other blocks are schematics with junction areas and estimated wire loads. The
+model is not built yet, so no figure below is from the model. Mismatch rows use 5 fixed seeds at tt and
+at ss_cold, and the comparator's 30 seeds at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Offset after calibration, N = 1 | ±2 LSB | -0.125 | -0.125 | 0.0 | schematic, `adc_window` |
-| Same, 5 mismatch seeds | ±2 LSB | -0.375 to 0.125 | | | schematic, `adc_window` |
-| Window codes, worst error | 2 LSB | 1 | 1 | 0 | schematic, `adc_window` |
-| Same, 5 mismatch seeds | 2 LSB | 0 to 1 | | | schematic, `adc_window` |
-| Full-range codes, worst error | 2 LSB | 1 | | | schematic, `adc_full` |
-| Comparator offset sigma, 30 seeds | 5 mV | 2.32 | | | schematic, `comparator_offset` |
+| Offset after calibration, N = 1 | ±2 LSB | 0.375 | 0.0 | 0.125 | extracted DAC, `adc_window` |
+| Same, 5 mismatch seeds | ±2 LSB | -0.5 to 0.5 | 0.0 to 0.125 | | extracted DAC, `adc_window` |
+| Window codes, worst error | 2 LSB | 1 | 0 | 1 | extracted DAC, `adc_window` |
+| Same, 5 mismatch seeds | 2 LSB | 0 to 1 | 0 to 1 | | extracted DAC, `adc_window` |
+| Full-range codes, worst error | 2 LSB | 1 | | | extracted DAC, `adc_full` |
+| Comparator offset sigma, 30 seeds | 5 mV | 2.26 | | | schematic, `comparator_offset` |
 | Preamplifier offset sigma, 30 seeds (stretch) | 3 mV | 2.22 | | | schematic, `comparator_offset` |
-| Decision time at 0.6 mV | 6 ns | | 0.69 | | schematic, `comparator_decision` |
+| Decision time at 0.6 mV | 6 ns | | 0.69 | | schematic comparator, extracted DAC, `comparator_decision` |
 | Preamplifier noise, an estimate from .noise | 350 uV | 242 | 207 | 291 | schematic, `preamp_noise` |
 | Replica loop phase margin | 60 deg | 82.3 | 81.9 | 83.3 | schematic, `bias_loop` |
-| Bias start-up to 1% | 2 us | 0.061 | 0.109 | 0.033 | schematic, `bias_startup` |
-| Power, AVDD and DVDD, full range | 500 uW | 392 | | | schematic and synthesised netlist, `adc_full` |
+| Bias start-up to 1% | 2 us | 0.078 | 0.131 | 0.049 | schematic, `bias_startup` |
+| Power, AVDD and DVDD, full range | 500 uW | 395 | | | extracted DAC and synthesised netlist, `adc_full` |
 
-The power row adds 161 uW of AVDD from the transistor run to 231 uW of DVDD from OpenSTA on the Yosys
-netlist of the controller, with activity from a gate-level run of the full-range inputs. That netlist
-has no clock tree and no routed wires yet. VREF delivers another 33 uW, which the row leaves out. The
-offset before calibration (`offset_raw_lsb`, reported only) is 34.6, 38.0 and 30.3 LSB.
+Power by supply in the same full-range run at tt: AVDD 163.9 uW from the transistor run, DVDD 231 uW
+from OpenSTA on the Yosys netlist of the controller with activity from a gate-level run of the
+full-range inputs (no clock tree or routed wires yet), and VREF 47.7 uW, which the power row leaves
+out; all three together 442.6 uW. VREF feeds the DAC drivers and two 132 kohm dividers, one for VCMP and one
+for the reset level of `cmp_in`, about 9 uA each. The offset before calibration (`offset_raw_lsb`, reported only) is 25.8, 31.3 and
+20.6 LSB at tt, ss_cold and ff_hot.
 
-The project adds rows of its own that guard the start-up, the input range and the sample switch:
+The project adds rows of its own that guard the start-up, the input range, the comparison level and
+the sample switch, from the same run:
 
 | Own row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VCMP within 0.1 LSB after power-up | 1 us (the 32-cycle wait) | 0.29 | 0.37 | 0.23 |
-| Bias within 0.1% after power-up | 1 us | 0.15 | 0.14 | 0.13 |
-| Offset after calibration, supplies from zero | ±2 LSB | 0.0 | -0.125 | 0.0 |
-| Window codes, supplies from zero | 2 LSB | 0 | 1 | 0 |
-| Raw codes to spare at each end | at least 20 | 35.3 | 37.7 | 31.0 |
-| Tracking path resistance | 3.1 kohm | 2243 | 2362 | 2215 |
-| Tracking residue of a full-scale step | 0.1 LSB | 0.010 | 0.024 | 0.010 |
-| Static INL of the sampled charge, peak to peak | 0.6 LSB | 0.11 | 0.21 | 0.12 |
+| VCMP within 0.1 LSB after power-up | 1 us (the 32-cycle wait) | 0.23 | 0.31 | 0.17 |
+| Bias within 0.1% after power-up | 1 us | 0.13 | 0.19 | 0.10 |
+| Offset after calibration, supplies from zero | ±2 LSB | 0.375 | 0.0 | 0.125 |
+| Window codes, supplies from zero | 2 LSB | 1 | 0 | 1 |
+| VCMP at the strobes of window decisions 2 to 6 | 117 uV | 10 | 30 | 22 |
+| Raw codes to spare at each end | at least 20 | 26.5 | 32.0 | 21.2 |
+| Tracking path resistance | 3.1 kohm | 2437 | 2569 | 2399 |
+| Tracking residue of a full-scale step | 0.1 LSB | 0.044 | 0.091 | 0.022 |
+| Static INL of the sampled charge, peak to peak | 0.6 LSB | 0.41 | 0.34 | 0.36 |
+| Worst terminal pair of a 1.8 V device of the switches, VIN = 1.2 V | 1.95 V | 1.862 | 1.837 | 1.943 |
+| Same for the 5 V devices | 5.5 V | 2.98 | 2.89 | 3.06 |
 
-![Code error at tt](doc/code_error.png)
+The last six come from `sample_switch` and `switch_stress` with the extracted DAC. `make crossings`
+ran each block's shortest bench at the four corner crossings outside CI, and every row held there
+(`doc/crossings.md`, schematic). The MSB settling of the drawn array alone is judged by
+`signoff/cdac.toml` (own row `msb_settling`, 6 ns).
+
+![Code error at tt, extracted DAC (make plots)](doc/code_error.png)
 
 Not built yet, and listed in `signoff/pending`: the real-number model and its rows, the controller's
-self-checking bench and its OpenROAD flow, the drawn DAC, DVDD power on the routed controller, the
-corner crossings, three of the four planted faults and the datasheet.
+self-checking bench, reset test and OpenROAD flow, DVDD power on the routed controller, two of the four
+planted faults (the model-moving circuit fault and the logic fault) and the datasheet. The DAC array is
+drawn and extracted; its top plates end on labels inside the array and still need a route to the
+comparator and the sample switch when the whole core is drawn.
 
 ## Pins
 
@@ -125,18 +140,19 @@ In window mode the top plate starts at about VCMP + (VIN - Vsetpoint), so VIN mu
 the set-point's voltage.
 
 **Absolute input range.** VIN, VCAL_LO and VCAL_HI must stay within 0 to 1.2 V, the range over which
-every device of the sample switch is shown within its rating (`switch_stress`: 1.943 V at 1.2 V and
-1.944 V at 0 V, ff, 85 C, 1.89 V, against 1.95 V). Below ground the input itself puts its distance below
-0 V on top of AVDD across the mux PMOS junctions: at -0.1 V and 1.89 V they hold 2.03 V, beyond the
-1.95 V rating, and hold droop grows to 0.44 LSB over 400 ns at 85 C (`sample_switch`, ff_hot). Between
-1.2 and 1.5 V the 1.8 V devices stay at 1.943 V and the 5 V devices below 3.4 V (`switch_stress`,
-ff_hot), but such inputs lie above the top code.
+every device of the sample switch and the range switches is shown within its rating (`switch_stress`
+in the whole run above: 1.943 V at 1.2 V and 1.945 V at 0 V, ff, 85 C, 1.89 V, against 1.95 V). Below
+ground the input adds its distance below 0 V to AVDD across the mux PMOS junctions: at -0.1 V and
+1.89 V they hold 2.03 V, beyond the 1.95 V rating, and hold droop grows to 0.44 LSB over 400 ns at 85 C
+(`sample_switch`, ff_hot). Between 1.2 and 1.5 V the 1.8 V devices stay at 1.944 V and the 5 V devices
+below 3.4 V (`switch_stress`, ff_hot), but such inputs lie above the top code.
 
 ## Using it
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, which judges every row of
 the specification), ngspice 45 with d_cosim and Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`),
-tclsh and make, and the sky130A kit under `$PDK_ROOT`. Only a run of `signoff` whose last line is
+Magic, netgen and KLayout (the drawn DAC), tclsh and make, and the sky130A kit under `$PDK_ROOT`;
+`make plots` also needs gnuplot. Only a run of `signoff` whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in
 `signoff/pending`.
 

@@ -15,31 +15,31 @@ injected charge is read just after the sampling edge with the range bottoms remo
 
 | Switch | Corner | Static INL pp (LSB) | Injection span (fC) | Largest fine step (fC) | Track error (LSB) | Path (ohm) | Hold droop (LSB) |
 |---|---|---|---|---|---|---|---|
-| bootstrapped | tt | 0.286 | 5.88 | 0.179 | 0.0290 | 2437 | 0.000 |
-| bootstrapped | ss_cold | 0.227 | 6.00 | 0.177 | 0.0597 | 2569 | 0.001 |
-| bootstrapped | ff_hot | 0.182 | 5.97 | 0.143 | 0.0179 | 2399 | 0.055 |
-| tg | tt | 2.238 | 1.26 | 0.057 | 0.0179 | 2421 | 0.002 |
-| tg | ss_cold | 1.430 | 2.40 | 0.091 | 0.0341 | 2807 | 0.001 |
-| tg | ff_hot | 2.550 | 0.64 | 0.031 | 0.0051 | 2337 | 0.210 |
-| tg_pmos_first | tt | 2.310 | 0.96 | 0.110 | 0.0179 | 2421 | 0.002 |
-| tg_pmos_first | ss_cold | 1.449 | 2.49 | 0.119 | 0.0341 | 2807 | 0.001 |
-| tg_pmos_first | ff_hot | 3.042 | 1.90 | 0.135 | 0.0051 | 2337 | 0.210 |
+| bootstrapped | tt | 0.269 | 5.82 | 0.172 | 0.0273 | 2437 | 0.000 |
+| bootstrapped | ss_cold | 0.210 | 5.81 | 0.151 | 0.0572 | 2569 | 0.001 |
+| bootstrapped | ff_hot | 0.175 | 5.85 | 0.141 | 0.0179 | 2399 | 0.055 |
+| tg | tt | 2.125 | 0.72 | 0.053 | 0.0162 | 2421 | 0.002 |
+| tg | ss_cold | 1.339 | 1.44 | 0.106 | 0.0316 | 2807 | 0.001 |
+| tg | ff_hot | 2.450 | 1.14 | 0.026 | 0.0043 | 2337 | 0.210 |
+| tg_pmos_first | tt | 2.059 | 1.49 | 0.172 | 0.0162 | 2421 | 0.002 |
+| tg_pmos_first | ss_cold | 1.334 | 1.34 | 0.151 | 0.0316 | 2807 | 0.001 |
+| tg_pmos_first | ff_hot | 3.071 | 3.37 | 0.184 | 0.0043 | 2337 | 0.210 |
 
-The worst static INL over the three corners is 0.286 LSB for bootstrapped, 2.550 LSB for tg, 3.042 LSB for tg_pmos_first. The smallest worst case is that of bootstrapped.
+The worst static INL over the three corners is 0.269 LSB for bootstrapped, 2.450 LSB for tg, 3.071 LSB for tg_pmos_first. The smallest worst case is that of bootstrapped.
 
 Injected charge against VIN (fC):
 
 | Switch | Corner | 0.0 V | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 0.95 V | 1.2 V |
 |---|---|---|---|---|---|---|---|---|
-| bootstrapped | tt | -17.62 | -18.40 | -19.28 | -20.39 | -21.74 | -22.51 | -23.50 |
-| bootstrapped | ss_cold | -14.40 | -15.37 | -16.30 | -17.25 | -18.48 | -19.09 | -20.40 |
-| bootstrapped | ff_hot | -20.92 | -21.72 | -22.72 | -23.96 | -25.02 | -25.76 | -26.89 |
-| tg | tt | 4.61 | 4.59 | 4.40 | 4.16 | 3.74 | 3.49 | 3.35 |
-| tg | ss_cold | 4.72 | 4.36 | 3.99 | 3.53 | 2.89 | 2.39 | 2.51 |
-| tg | ff_hot | 4.65 | 4.91 | 5.15 | 5.01 | 4.80 | 4.65 | 4.51 |
-| tg_pmos_first | tt | 5.62 | 5.28 | 4.94 | 4.84 | 5.36 | 5.54 | 4.66 |
-| tg_pmos_first | ss_cold | 5.61 | 5.03 | 4.45 | 3.87 | 3.46 | 3.34 | 3.47 |
-| tg_pmos_first | ff_hot | 5.84 | 5.78 | 6.03 | 6.85 | 7.65 | 7.47 | 6.30 |
+| bootstrapped | tt | -17.62 | -18.39 | -19.27 | -20.35 | -21.64 | -22.35 | -23.44 |
+| bootstrapped | ss_cold | -14.54 | -15.38 | -16.27 | -17.21 | -18.28 | -18.90 | -20.35 |
+| bootstrapped | ff_hot | -20.96 | -21.74 | -22.72 | -23.93 | -24.97 | -25.69 | -26.80 |
+| tg | tt | 3.63 | 3.90 | 3.97 | 3.98 | 3.61 | 3.34 | 3.29 |
+| tg | ss_cold | 3.47 | 3.69 | 3.67 | 3.46 | 2.86 | 2.32 | 2.45 |
+| tg | ff_hot | 3.59 | 4.15 | 4.70 | 4.73 | 4.58 | 4.46 | 4.41 |
+| tg_pmos_first | tt | 4.78 | 4.69 | 4.61 | 4.79 | 5.67 | 6.05 | 4.75 |
+| tg_pmos_first | ss_cold | 4.48 | 4.49 | 4.22 | 3.88 | 3.65 | 3.43 | 3.52 |
+| tg_pmos_first | ff_hot | 4.95 | 5.15 | 5.70 | 6.86 | 8.14 | 8.22 | 6.55 |
 
 The switches:
 
