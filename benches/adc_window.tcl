@@ -1,7 +1,10 @@
 # Window conversions after a calibration at N = 1, on transistors.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib converter.tcl]
+source [file join $root benches lib model.tcl]
+source [file join $root benches lib linearity.tcl]
 set converter::root $root
+set model::root $root
 
 # Window decisions 2 to 6 have no redundancy, so VCMP is read at their strobes
 set unredundant {2 3 4 5 6}
@@ -37,6 +40,18 @@ proc main {} {
       [join [lmap value $row { format %+.1f $value }] " "]]
   }
   puts [format "vcmp_deviation_uv = %.2f" [converter::worst_abs $worst]]
+
+  # The model at this corner, from its own block runs, on the same inputs without noise
+  set folder [file join $::env(SIGNOFF_DIR) model]
+  set parameters [model::parameters $folder $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+  model::write_parameters [file join $folder model.params] $parameters
+  set model_codes {}
+  foreach record [model::window_codes [model::compile $folder] $folder $parameters 0] {
+    lappend model_codes [dict get $record code]
+  }
+  set agreement [linearity::agreement $model_codes [dict get $result codes]]
+  puts "model codes: $model_codes"
+  puts [format "model_agree_lsb = %d" [dict get $agreement worst]]
 }
 
 if {[catch main message]} {

@@ -485,7 +485,7 @@ proc converter::raw_offset {calibration} {
 }
 
 # Window conversions of the case file after calibration, with a line per code. $measures is passed to
-# run_sequence. Returns the errors, the calibration event, the log and the conversion start times.
+# run_sequence. Returns the errors, the codes, the calibration event, the log and the conversion start times.
 proc converter::window_codes {name {measures {}}} {
   variable root
   set cases [read_cases [file join $root tests cases window_inputs.txt] 2]
@@ -495,6 +495,6 @@ proc converter::window_codes {name {measures {}}} {
     puts [format "setpoint %4d input %7.2f LSB code %4d error %+6.2f LSB" \
       [expr {int([lindex $row 0])}] [lindex $row 1] $code $error]
   }
-  return [dict create errors $errors calibration [dict get $run calibration] log [dict get $run log] \
-    starts [dict get $run starts]]
+  return [dict create errors $errors codes [dict get $run codes] calibration [dict get $run calibration] \
+    log [dict get $run log] starts [dict get $run starts]]
 }

@@ -179,3 +179,28 @@ raw-code bow, come from scratch ngspice runs of the blocks outside the project, 
 - **Top-plate parasitic of `top_lsb` above budget.** The extracted `top_lsb` carries 0.60 Cu against the
   plan's 0.15 Cu. The bridge trim was sized for the extracted
   value (Cu + Cp/31), so the binary weights hold; the plan's budget itself is missed.
+
+## Real-number model
+
+Figures in this section come from the `model` and `adc_window` benches run with `signoff sim` at tt,
+and from scratch decks of the same blocks in the run folder, which were not kept.
+
+- **Sampled charge bent by 2.8 mV.** The first parameter deck read the held voltages with the tracking
+  word still on the DAC, so `top` sat anywhere from 0.1 to 1.2 V, and the voltage-dependent capacitance
+  of `cmp_in` (the preamplifier's input devices) looked like a bow of the sample switch of 7.6 fC, about
+  2.3 LSB. In a conversion `top` always ends at VCMP, so that capacitance adds no error there. The
+  sampling deck now sets, with `connect`, a word near the input's final code, and the fit's bow is
+  -2.4 fC/V^2 at tt with a residual of 0.09 LSB.
+- **Bit weights from voltage steps on floating nodes.** Stepping each bottom plate with `top` floating
+  moved `top` by up to 0.5 V, and the same nonlinear capacitance made the bit-9 coupling 0.35% low, about
+  1.8 LSB. Holding `top` with a source and integrating its current in a transient was 0.055% off between
+  two time steps (0.28 LSB). The couplings are now AC currents at 1 MHz into sources that hold `top` at
+  VCMP and `top_lsb` at 0.6 V, one control cleared at a time with the AC on VREF, which is exact to the
+  printed digits.
+- **Gain of 1.12 in the first model runs.** The sampling block evaluated the range bottoms after `track`
+  had fallen, so it took them at VREF instead of at `vs`. The tracking state is now passed to the bottom
+  voltages explicitly, and the model's calibration reads G = 1.027 against 1.039 on transistors at tt.
+- **Icarus traps.** A queue declared inside an automatic task crashed vvp at start, a `case` on a string
+  compared wrongly and loaded no parameter, and a fork inside an automatic task sampled the next case's
+  input. The records live at module scope, the parameter names are compared with `==`, and the window
+  cases run in one sequential loop.
