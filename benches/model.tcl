@@ -37,7 +37,7 @@ proc read_seeds {path} {
 
 # Raw transitions over 0 to VREF, noise off.
 proc transitions {vvp folder parameters} {
-  set vref [dict get $parameters vref]
+  set vref $::env(SIGNOFF_VREF)
   set records [model::simulate $vvp [file join $folder transitions.log] \
     [list +run=transitions +model_params=[file join $folder model.params] +vref=$vref +low=0 +high=$vref \
       +max_cycles=400000] model_transition]
@@ -58,7 +58,7 @@ proc window_offset {vvp folder parameters navg noise_seed} {
 }
 
 proc sine_enob {vvp folder parameters noise_seed} {
-  set vref [dict get $parameters vref]
+  set vref $::env(SIGNOFF_VREF)
   set periods [linearity::coherent_cycles $::sine_count $::sine_frequency $::conversion_rate]
   set records [model::simulate $vvp [file join $folder sine.log] \
     [list +run=sine +model_params=[file join $folder model.params] +vref=$vref +count=$::sine_count \

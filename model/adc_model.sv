@@ -20,6 +20,7 @@ module adc_model (
   // coupling of each bottom plate to the two floating nodes, top (joined with cmp_in while connect is
   // high) and top_lsb, and the self capacitances of those nodes to everything held still.
   real vref, vcmp, vrst;
+  real vcal_lo, vcal_hi;              // the calibration sources, which do not sag with the DAC's VREF
   real c_bottom_top [BOTTOMS];
   real c_bottom_lsb [BOTTOMS];
   real c_top;                         // top with cmp_in joined
@@ -39,6 +40,8 @@ module adc_model (
     vref     = 1.2;
     vcmp     = 0.8997;
     vrst     = 0.8997;
+    vcal_lo  = 0.15;
+    vcal_hi  = 1.05;
     c_top    = 2.748e-12;
     c_cmp    = 57.3e-15;
     c_lsb    = 2.444e-12;
@@ -101,6 +104,8 @@ module adc_model (
     else if (key == "vref")           vref = value;
     else if (key == "vcmp")           vcmp = value;
     else if (key == "vrst")           vrst = value;
+    else if (key == "vcal_lo")        vcal_lo = value;
+    else if (key == "vcal_hi")        vcal_hi = value;
     else if (key == "c_top")          c_top = value;
     else if (key == "c_cmp")          c_cmp = value;
     else if (key == "c_lsb")          c_lsb = value;
@@ -138,7 +143,7 @@ module adc_model (
 
   always @(negedge track) begin
     real vs, v_top;
-    vs = sel_lo ? vref / 8.0 : sel_hi ? vref * 7.0 / 8.0 : vin;
+    vs = sel_lo ? vcal_lo : sel_hi ? vcal_hi : vin;
     v_top = vs + (noise_on ? noise_sample * gauss() : 0.0);
     charge_top = (c_top - c_cmp) * v_top - c_bridge * vref
                + q_top[0] + q_top[1] * vs + q_top[2] * vs * vs;

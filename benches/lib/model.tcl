@@ -342,7 +342,9 @@ proc model::parameters {folder header netlist {nominal {}}} {
   set values [converter::read_measures [file join $folder couplings.log] [couplings_names]]
   set capacitances [capacitances $values]
   set result [dict merge [dict create vref [dict get $values vref_level] vcmp [dict get $values vcmp_level] \
-    vrst [dict get $values vrst_level] offset [dict get $values offset]] $capacitances]
+    vrst [dict get $values vrst_level] offset [dict get $values offset] \
+    vcal_lo [expr {$::env(SIGNOFF_VREF) / 8.0}] vcal_hi [expr {$::env(SIGNOFF_VREF) * 7.0 / 8.0}]] \
+    $capacitances]
   if {$nominal ne ""} {
     foreach name {q_top_0 q_top_1 q_top_2 q_lsb_0 q_lsb_1 noise_decision noise_sample sample_fit_residual} {
       dict set result $name [dict get $nominal $name]
@@ -435,11 +437,12 @@ proc model::simulate {vvp log arguments prefix} {
 }
 
 # Window conversions of the case file after calibration at N = 2^navg, with the parameters written in
-# $folder; noise only with a seed. Returns the records of the codes.
+# $folder; noise only with a seed. Inputs are scaled by the reference source, as on transistors, while the
+# DAC works from the VREF node. Returns the records of the codes.
 proc model::window_codes {vvp folder parameters navg {noise_seed ""}} {
   variable root
   set arguments [list +run=window +model_params=[file join $folder model.params] \
-    +vref=[dict get $parameters vref] +navg=$navg +cases=[file join $root tests cases window_inputs.txt]]
+    +vref=$::env(SIGNOFF_VREF) +navg=$navg +cases=[file join $root tests cases window_inputs.txt]]
   if {$noise_seed ne ""} {
     lappend arguments +noise_seed=$noise_seed
   }
