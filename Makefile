@@ -6,13 +6,13 @@ VERILOG        := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 BUILD          := build
 export TMPDIR  ?= /tmp
 
-.PHONY: all build rtl synth power plots test unit signoff pending clean
+.PHONY: all build rtl flow power plots test unit signoff pending clean
 
 # A calibrated window sequence at typical, codes against their ideal values
 all: build
 	tclsh benches/window_run.tcl $(BUILD)/window
 
-build: rtl synth layout
+build: rtl flow layout
 
 # Controller for ngspice's d_cosim, with the kit's clock-gate model
 rtl: $(BUILD)/rtl/controller_cosim.vvp
@@ -39,15 +39,16 @@ $(BUILD)/layout/cdac_array.gds: layout/cdac_array.tcl
 layout_plot: layout
 	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r doc/cdac_array_png.py
 
-synth: $(BUILD)/synth/controller.v
+# Controller through the stock OpenROAD flow on sky130hd, log in build/flow/flow.log
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/controller/base
 
-$(BUILD)/synth/controller.v: rtl/controller.sv flow/synth.tcl
-	mkdir -p $(BUILD)/synth
-	TUPWIN_ROOT=$(CURDIR) TUPWIN_OUT=$(CURDIR)/$(BUILD)/synth yosys -c flow/synth.tcl \
-	  > $(BUILD)/synth/synth.log 2>&1 || (tail -20 $(BUILD)/synth/synth.log; exit 1)
+flow: $(FLOW_RESULTS)/6_final.odb
 
-# DVDD power of the synthesised controller over the full-range inputs
-power:
+$(FLOW_RESULTS)/6_final.odb: rtl/controller.sv flow/openroad.tcl flow/controller.mk flow/controller.sdc flow/post_cts.tcl
+	tclsh flow/openroad.tcl
+
+# DVDD power of the routed controller over the full-range inputs
+power: flow
 	tclsh flow/dvdd_power.tcl $(BUILD)/power tests/cases/full_inputs.txt
 
 # PNG plots of doc/ (needs gnuplot)
@@ -82,3 +83,11 @@ test: build unit
 
 clean:
 	rm -rf $(BUILD)
+
+# Datasheet figures from signoff run folders: RUNS names one or more, COMMIT the commit they ran on
+RUNS ?= build/signoff/tupwin
+
+.PHONY: datasheet-table datasheet-plots datasheet-power
+datasheet-table datasheet-plots datasheet-power:
+	@test -n "$(COMMIT)" || (echo "$@: give COMMIT=, the commit that the runs in $(RUNS) were made on"; exit 1)
+	tclsh doc/$(subst -,_,$@).tcl "$(COMMIT)" $(RUNS)

@@ -32,8 +32,8 @@ project's open list (``signoff/pending``).
      - ``top_lsb`` is parked at VREF by a small switch, with the low five bits of the tracking word at
        zero. The switch is a standard-threshold PMOS rather than lvt, because an lvt PMOS whose gate
        rises only to VREF leaks about 1 uA into ``top_lsb`` at ff, 85 C.
-     - ``adc_window`` with far-apart consecutive inputs. The model's DNL with the extracted ``top_lsb``
-       parasitic is *open* (model, drawn DAC).
+     - ``adc_window`` with far-apart consecutive inputs; the ``model`` bench's DNL over 20 seeds with
+       the extracted ``top_lsb`` parasitic (row ``dnl_model``, every corner).
    * - R3
      - Standard-threshold switches nearly stop conducting around 0.9 V at ss, -20 C, 1.71 V.
      - Serious
@@ -56,13 +56,16 @@ project's open list (``signoff/pending``).
      - Moderate
      - ``cal_done`` rises only for G within 0.9 to 1.2 and m_lo within 128 G +/- 96, and calibration
        repeats otherwise. ``over`` flags a search that ends at the edge of its reach.
-     - Stuck-comparator and swapped-level cases of the controller's own bench: *open*.
+     - Cases ``stuck_low``, ``stuck_high`` and ``swapped_levels`` of the controller's testbench around
+       the model (``logic`` bench, row ``logic_bench``).
    * - R6
      - A window conversion far from its set-point drives the top plate beyond the rails.
      - Moderate
      - None in the circuit. The datasheet limits the distance from the set-point to 0.8 V, and
        ``over`` flags the code.
-     - Crossing case at set-point 64, VIN 1.2 V, ff, 85 C, 1.71 V: *open* (crossings).
+     - ``adc_far_input`` in ``make crossings`` at set-point 64, VIN at VREF, at the four crossings,
+       ff, 85 C, 1.71 V among them (``doc/crossings.md``); case ``window_reach`` of the ``logic``
+       bench for ``over``.
    * - R7
      - Window decisions 2 to 6 have no redundancy, so settling went straight into the code.
      - Moderate
@@ -86,9 +89,11 @@ project's open list (``signoff/pending``).
      - DVDD power from OpenSTA on the synthesised netlist has no clock tree, no routed wires and no
        glitches; 1 pF of clock network costs 104 uW at 32 MHz.
      - Moderate
-     - DVDD power must come from the routed netlist with its clock tree and extracted parasitics and
-       gate-level activity with delays. The routed controller is not built yet.
-     - *open* (``power_routed_dvdd``).
+     - DVDD power comes from the routed netlist with its clock tree and extracted parasitics, with
+       activity from a gate-level run of the routed netlist over the full-range inputs (unit delays).
+       The first routed figure missed the power row, so the clock tree and the controller's registers
+       were reworked (Design failures, section Controller).
+     - ``adc_full`` row ``power`` with DVDD from ``flow/dvdd_power.tcl`` on the routed controller.
    * - S3
      - ``top`` returns to VCMP for every input, so the dummies of the
        sample TG cancel nothing, and the channel charge of its PMOS half, absent below about 0.5 V,

@@ -1,4 +1,4 @@
-// Full-range activity of the synthesised controller around a first-order converter model, for power.
+// Full-range activity of the routed controller around a first-order converter model, for power.
 `timescale 1ns/1ps
 module activity_tb;
 

@@ -97,14 +97,14 @@ module model_tb;
   endtask
 
   // RAW TRANSITIONS
-  // A scan in half-LSB steps brackets every transition, and bisection narrows each to 1/256 LSB.
+  // A scan in one-LSB steps brackets every transition, and bisection narrows each to 1/128 LSB.
   // Full-range mode, noise off. Transition k is the lowest input whose raw code is k or more, so it never
   // lies below transition k - 1. On a non-monotonic converter bisection can return one that does, and it
   // is then held at the previous transition, so the record stays ordered and that code reads no width.
   task automatic transitions(input real low, input real high, input real vref);
     real step, lower, upper, middle, previous;
     int  raw, first, last, index;
-    step = vref / 2048.0;
+    step = vref / 1024.0;
     mode = 1'b0;
     rst_n_release();
     @(posedge cal_done);

@@ -101,15 +101,28 @@ module controller #(
   logic signed [12:0] word_up, word_down;
   logic signed [12:0] raw_next;
   logic               raw_at_edge;
+  logic [12:0]        map_up, map_down;   // {rng, dac} for either decision
 
   assign last_cycle     = window ? 4'd8 : 4'd14;
   assign decision_index = cycle - 4'd2;
   assign step           = window ? window_step(decision_index) : full_step(decision_index);
   assign word_up        = word + 13'(step);
   assign word_down      = word - 13'(step);
+  assign map_up         = dac_map(word_up);
+  assign map_down       = dac_map(word_down);
+
+  // The decision arrives late in the cycle, so everything that depends on it is computed for both
+  // outcomes and selected last
+  function automatic logic at_edge(input logic signed [12:0] candidate);
+    return (candidate == start_word + 13'(window ? 26 : 558))
+        || (candidate == start_word - 13'(window ? 27 : 559));
+  endfunction
+
+  // The edge comparators see the word only on the last cycle, so they rest during the search
+  logic signed [12:0] end_word;
+  assign end_word       = conversion_end ? word : '0;
   assign raw_next       = decision ? word : word - 13'sd1;
-  assign raw_at_edge    = (raw_next == start_word + 13'(window ? 26 : 558))
-                       || (raw_next == start_word - 13'(window ? 27 : 559));
+  assign raw_at_edge    = decision ? at_edge(end_word) : at_edge(end_word - 13'sd1);
   assign conversion_end = (phase == CONVERTING) && (cycle == last_cycle);
 
   // CALIBRATION STATE (gated clock)
@@ -122,10 +135,14 @@ module controller #(
   logic               divide_gain_done, divide_inverse_done;
   logic               last_calibration, next_low, calibration_good;
   logic               calibration_clock_enable, calibration_clock;
+  logic [15:0]        sum_selected, sum_raised, sum_lowered;
 
   assign last_calibration = 6'(cal_count) == (6'd2 << shift) - 6'd1;
   assign next_low         = (6'(cal_count) + 6'd1) < (6'd1 << shift);
   assign mean_lo          = sum_lo << (3'd4 - shift);
+  assign sum_selected     = sel_lo ? sum_lo : sum_hi;
+  assign sum_raised       = sum_selected + 16'(calibrating ? word : 13'sd0);
+  assign sum_lowered      = sum_raised - 16'd1;
   assign calibration_good = gain >= 18'd58982 && gain <= 18'd78643
                          && $signed({2'b00, mean_lo}) >= $signed({1'b0, gain[17:5]}) - 18'sd1536
                          && $signed({2'b00, mean_lo}) <= $signed({1'b0, gain[17:5]}) + 18'sd1536;
@@ -169,12 +186,8 @@ module controller #(
     if (!rst_n) begin
       phase          <= WAITING;
       calibrating    <= 1'b1;
-      wait_count     <= '0;
       cycle          <= '0;
-      window         <= 1'b0;
-      conv_setpoint  <= '0;
       word           <= 13'(TRACK_WORD);
-      start_word     <= 13'(FULL_START);
       {rng, dac}     <= dac_map(13'(TRACK_WORD));
       track_rise     <= 1'b0;
       connect        <= 1'b0;
@@ -184,9 +197,7 @@ module controller #(
       cal_done       <= 1'b0;
       divide_pending <= 1'b0;
       divide_start   <= 1'b0;
-      raw            <= '0;
       result_ready   <= 1'b0;
-      result_edge    <= 1'b0;
     end else begin
       divide_start <= 1'b0;
       result_ready <= 1'b0;
@@ -198,25 +209,14 @@ module controller #(
             phase       <= CONVERTING;
             calibrating <= 1'b1;
             cycle       <= '0;
-            window      <= 1'b0;
             sel_lo      <= 1'b1;
             sel_hi      <= 1'b0;
             track_rise  <= 1'b1;
-          end else begin
-            wait_count <= wait_count + 8'd1;
           end
         end
 
         CONVERTING: begin
           if (cycle == 4'd1) begin
-            if (calibrating || !window)
-              start_word <= 13'(FULL_START);
-            else if (start_rounded < 0)
-              start_word <= '0;
-            else if (start_rounded > RAW_MAX)
-              start_word <= 13'(RAW_MAX);
-            else
-              start_word <= start_rounded;
             cycle <= cycle + 4'd1;
           end else if (cycle == 4'd2) begin
             connect       <= 1'b1;
@@ -226,7 +226,7 @@ module controller #(
             cycle         <= cycle + 4'd1;
           end else if (cycle > 4'd2 && cycle < last_cycle) begin
             word       <= decision ? word_up : word_down;
-            {rng, dac} <= dac_map(decision ? word_up : word_down);
+            {rng, dac} <= decision ? map_up : map_down;
             cycle      <= cycle + 4'd1;
           end else if (cycle == last_cycle) begin
             // The conversion ends; this edge starts cycle 0 of the next one. The DAC returns to the
@@ -237,8 +237,6 @@ module controller #(
             word          <= 13'(TRACK_WORD);
             {rng, dac}    <= dac_map(13'(TRACK_WORD));
             cycle         <= '0;
-            raw           <= raw_next;
-            result_edge   <= raw_at_edge;
             result_ready  <= !calibrating;
 
             if (calibrating && last_calibration) begin
@@ -251,9 +249,6 @@ module controller #(
               if (calibrating) begin
                 sel_lo <= next_low;
                 sel_hi <= !next_low;
-              end else begin
-                window        <= mode;
-                conv_setpoint <= setpoint;
               end
             end
           end else begin
@@ -271,14 +266,11 @@ module controller #(
             cycle      <= '0;
             track_rise <= 1'b1;
             if (calibration_good) begin
-              cal_done      <= 1'b1;
-              calibrating   <= 1'b0;
-              window        <= mode;
-              conv_setpoint <= setpoint;
+              cal_done    <= 1'b1;
+              calibrating <= 1'b0;
             end else begin
               cal_done    <= 1'b0;
               calibrating <= 1'b1;
-              window      <= 1'b0;
               sel_lo      <= 1'b1;
             end
           end
@@ -302,6 +294,61 @@ module controller #(
   // Strobe is the inverted clock, enabled on rising edges so that it cannot glitch
   assign strobe = strobe_enable & ~clk;
 
+  // RESULT REGISTERS (gated clock)
+  // They take a new value at most twice a conversion, so their clock stops in between
+  logic result_clock_enable, result_clock, calibration_finished;
+
+  assign calibration_finished = phase == DIVIDING && !divide_pending && !divide_start
+                             && divide_gain_done && divide_inverse_done;
+  assign result_clock_enable  = phase != CONVERTING || cycle == 4'd1 || conversion_end || result_ready
+                             || !rst_n;
+
+  sky130_fd_sc_hd__dlclkp_1 u_result_gate (
+    .CLK  (clk),
+    .GATE (result_clock_enable),
+    .GCLK (result_clock)
+  );
+
+  always_ff @(posedge result_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      wait_count    <= '0;
+      start_word    <= 13'(FULL_START);
+      raw           <= '0;
+      result_edge   <= 1'b0;
+      window        <= 1'b0;
+      conv_setpoint <= '0;
+    end else begin
+      if (phase == WAITING && wait_count != 8'(WAIT_CYCLES - 1))
+        wait_count <= wait_count + 8'd1;
+      if (phase == CONVERTING && cycle == 4'd1) begin
+        if (calibrating || !window)
+          start_word <= 13'(FULL_START);
+        else if (start_rounded < 0)
+          start_word <= '0;
+        else if (start_rounded > RAW_MAX)
+          start_word <= 13'(RAW_MAX);
+        else
+          start_word <= start_rounded;
+      end
+      if (conversion_end) begin
+        raw         <= raw_next;
+        result_edge <= raw_at_edge;
+      end
+
+      // Mode and set-point of the next conversion
+      if (phase == WAITING && wait_count == 8'(WAIT_CYCLES - 1)) begin
+        window <= 1'b0;
+      end else if (conversion_end && !calibrating) begin
+        window        <= mode;
+        conv_setpoint <= setpoint;
+      end else if (calibration_finished) begin
+        window <= calibration_good && mode;
+        if (calibration_good)
+          conv_setpoint <= setpoint;
+      end
+    end
+  end
+
   // CALIBRATION SUMS
   always_ff @(posedge calibration_clock or negedge rst_n) begin
     if (!rst_n) begin
@@ -321,9 +368,9 @@ module controller #(
     end else if (conversion_end && calibrating) begin
       cal_count <= cal_count + 5'd1;
       if (sel_lo)
-        sum_lo <= sum_lo + 16'(raw_next);
+        sum_lo <= decision ? sum_raised : sum_lowered;
       else
-        sum_hi <= sum_hi + 16'(raw_next);
+        sum_hi <= decision ? sum_raised : sum_lowered;
     end
   end
 
@@ -353,12 +400,17 @@ module controller #(
 
   // OUTPUT CODE
   always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      done <= 1'b0;
+    else
+      done <= result_ready;
+  end
+
+  always_ff @(posedge result_clock or negedge rst_n) begin
     if (!rst_n) begin
       code <= '0;
-      done <= 1'b0;
       over <= 1'b0;
     end else begin
-      done <= result_ready;
       if (result_ready) begin
         if (code_rounded < 0) begin
           code <= '0;

@@ -10,6 +10,13 @@ proc write_file {name text} {
   return [makeFile $text $name]
 }
 
+proc read_text {path} {
+  set channel [open $path]
+  set text [read $channel]
+  close $channel
+  return $text
+}
+
 testConstraint iverilog [expr {[auto_execok iverilog] ne ""}]
 
 # CASE FILES
@@ -174,12 +181,22 @@ test read_total_power-1 {the Total row gives the power in uW} -body {
 } -result 231.0
 
 test read_total_power-2 {a report without a Total row fails} -body {
-  read_total_power [write_file power2.rpt "Group Internal\nSequential 1 2 3 4\n"]
+  read_total_power [write_file power2.rpt "Annotated 14041 pin activities.\nGroup Internal\nSequential 1 2 3 4\n"]
 } -returnCodes error -match glob -result {no Total row*}
 
 test read_total_power-3 {a missing report fails} -body {
   read_total_power [file join [temporaryDirectory] nopower.rpt]
 } -returnCodes error -match glob -result {power report * is missing}
+
+test read_total_power-4 {a report whose activity was not read from the simulation fails} -body {
+  set text [string map {"Annotated 14041 pin activities." ""} [read_text [file join $root tests fixtures opensta_power.rpt]]]
+  read_total_power [write_file power4.rpt $text]
+} -returnCodes error -match glob -result {no pin activities from the simulation*}
+
+test read_total_power-5 {a parasitics file that does not fit the netlist fails} -body {
+  set text [read_text [file join $root tests fixtures opensta_power.rpt]]
+  read_total_power [write_file power5.rpt "\[WARNING STA-1650\] 6_final.spef line 62885, net ANTENNA_2 not found.\n$text"]
+} -returnCodes error -match glob -result {*net ANTENNA_2 not found.}
 
 test decision_strobes-1 {decision k is strobed k + 2.5 cycles after the start of each conversion} -body {
   converter::decision_strobes {1000 2000} {1 6}

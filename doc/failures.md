@@ -11,7 +11,28 @@ raw-code bow, come from scratch ngspice runs of the blocks outside the project, 
 - **DVDD power of 395 uW.** The synthesised controller kept about 220 flip-flops clocked at 32 MHz,
   most of them calibration sums and dividers that hold still after start-up. Those registers now run
   on a clock gated by the kit's integrated clock gate, which stops after `cal_done`. OpenSTA then
-  gives 231 uW over the full-range inputs (synthesised netlist, no clock tree).
+  gave 231 uW over the full-range inputs on the synthesised netlist, without a clock tree; the routed
+  figures below replace it.
+- **Routed DVDD of 607 uW.** The stock clock-tree settings built the tree from `clkbuf_16` and balanced
+  the gated branches with chains of delay buffers and dummy loads, which took 240 uW. The tree is now
+  built from `clkbuf_4` with no insertion-delay balancing and no dummy loads, and hold repair absorbs
+  the skew between the branches. That left 426 uW, with AVDD about 590 uW against the 500 uW row.
+- **Setup missed by 3.1 ns at the slow corner.** Every failing path started at `decision`, which the
+  latch gives about 12 ns after the falling edge, and went on through the word-to-DAC mapping, the
+  calibration-sum adder and the reach comparators. The controller now computes the DAC bits, the sum
+  and the reach flag for both outcomes ahead of the decision and lets the decision select them last.
+- **Registers clocked every cycle for a value taken once a conversion.** About 100 flip-flops took
+  146 uW of the routed 426 uW. The wait counter, start word, raw code, reach flag, mode and set-point of
+  the conversion in progress now run on a second clock gate that opens only in the cycles that load
+  them, and the calibration adder and the reach comparators see a constant outside the cycles that use
+  them. The routed controller then gives 293 uW and 1.0 ns of setup slack at the slow corner in the
+  flow's own runs; the figures of the landed netlist are in the README.
+- **Router stuck on six spacing faults.** With the default 1 um core margin, met3 pins sat beside the
+  power grid's via stacks, and six met3 spacing faults stayed through 30 router iterations. The core
+  margin is 5 um.
+- **Warnings in the power run.** The parasitics name the antenna diodes that the routed Verilog leaves
+  out, and the SDC once overwrote a variable of the power script. The power run reads the routed
+  database, and the SDC uses no variables.
 
 ## Converter testbenches
 
