@@ -7,7 +7,7 @@ namespace eval datasheet {
   variable end_marker "<!-- end of figures -->"
   variable csv_columns {row where value unit netlist}
   variable table_columns {Row Limit Worst Unit Where Least Greatest Status}
-  variable sources {model model logic {Icarus, RTL} flow {routed netlist}}
+  variable sources {model model logic {Icarus, RTL (reset test also on the routed netlist)} flow {routed netlist}}
 }
 
 proc datasheet::read_text {path what} {

@@ -10,8 +10,9 @@ calibration stays within ±2 LSB.
 The analog core is a single-ended, top-plate-sampled split MIM DAC with three range capacitors, sampled
 through a bootstrapped NMOS switch, a two-stage resistor-loaded preamplifier with its replica bias, and
 a StrongARM latch. The controller is
-synthesisable SystemVerilog on sky130_fd_sc_hd. It runs a redundant sub-binary search whose up and down
-words are computed ahead of each decision. The DAC unit array, its bridge and range capacitors and the
+synthesisable SystemVerilog on sky130_fd_sc_hd, placed and routed by the stock OpenROAD flow. It runs a
+redundant sub-binary search whose up and down words, DAC bits and calibration sums are computed ahead of
+each decision, which only selects them. The DAC unit array, its bridge and range capacitors and the
 bottom-plate drivers are drawn common-centroid in Magic (`layout/cdac_array.tcl`) and enter every
 converter run as their extracted netlist.
 
@@ -58,12 +59,14 @@ that interlock.
 
 ## Results
 
-Figures of the last whole run of `.ci/run` on a clean clone of this landing (`make`, then `make test`:
-`signoff run` on `signoff/cdac.toml` and on `signoff/tupwin.toml` at tt, ss_cold and ff_hot; 8.2 minutes
-on 8 cores). The DAC array with its drivers is the extracted layout in every testbench that holds it
-("extracted" below); the other blocks are schematics with junction areas and estimated wire loads. The
-model is not built yet, so no figure below is from the model. Mismatch rows use 5 fixed seeds at tt and
-at ss_cold, and the comparator's 30 seeds at tt.
+Figures of the last whole run of `.ci/run` on a clean clone of commit 6c0839a (`make`, then `make test`:
+`signoff run` on `signoff/cdac.toml` and on `signoff/tupwin.toml` at tt, ss_cold and ff_hot, planted
+faults included; 26.6 minutes on 8 cores, of which 7 are the OpenROAD flow). Later commits of this
+landing changed documents only. The DAC array with its drivers is the extracted layout in every
+testbench that holds it ("extracted" below); the other blocks are schematics with junction areas and
+estimated wire loads. Model rows come from the real-number model with parameters from block runs at the
+same corner. Mismatch rows use 5 fixed seeds at tt and at ss_cold, the comparator's 30 seeds at tt,
+and the model's 20 seeds at every corner. `doc/datasheet.md` lists every row of that run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -78,12 +81,21 @@ at ss_cold, and the comparator's 30 seeds at tt.
 | Preamplifier noise, an estimate from .noise | 350 uV | 242 | 207 | 291 | schematic, `preamp_noise` |
 | Replica loop phase margin | 60 deg | 82.3 | 81.9 | 83.3 | schematic, `bias_loop` |
 | Bias start-up to 1% | 2 us | 0.078 | 0.131 | 0.049 | schematic, `bias_startup` |
-| Power, AVDD and DVDD, full range | 500 uW | 395 | | | extracted DAC and synthesised netlist, `adc_full` |
+| Power, AVDD and DVDD, full range | 500 uW | 456.9 | | | extracted DAC and routed controller, `adc_full` |
+| Worst raw DNL, 20 seeds | 0.6 LSB | 0.382 | 0.352 | 0.412 | model, `model` |
+| Worst offset after calibration at N = 16, 20 seeds, with noise | ±2 LSB | 0.5 | 0.375 | 0.75 | model, `model` |
+| ENOB at 100 kHz (stretch) | 9.0 bit | 9.24 | 9.29 | 9.16 | model, `model` |
+| Model against transistor window codes | ±1 LSB | 1 | 1 | 1 | model and extracted DAC, `adc_window` |
+| Failed checks of the controller's testbench | 0 | 0 | | | RTL on the model, `logic` |
+| Outputs unknown after reset | 0 | 0 | | | RTL and routed netlist, `logic` |
+| Setup and hold slack, slow and fast corners, 5% derate | 0 ns | 1.002, 0.122 | | | routed controller, `flow` |
+| Violations left by the router | 0 | 0 | | | routed controller, `flow` |
 
-Power by supply in the same full-range run at tt: AVDD 163.9 uW from the transistor run, DVDD 231 uW
-from OpenSTA on the Yosys netlist of the controller with activity from a gate-level run of the
-full-range inputs (no clock tree or routed wires yet), and VREF 47.7 uW, which the power row leaves
-out; all three together 442.6 uW. VREF feeds the DAC drivers and two 132 kohm dividers, one for VCMP and one
+Power by supply in the same full-range run at tt: AVDD 163.9 uW from the transistor run, DVDD 293 uW
+from OpenSTA on the routed controller with its clock tree and extracted parasitics, with activity from
+a gate-level run of the routed netlist over the full-range inputs (unit delays), and VREF 47.7 uW,
+which the power row leaves out; all three together 504.6 uW. `doc/power_by_block.md` splits AVDD and
+VREF by block. VREF feeds the DAC drivers and two 132 kohm dividers, one for VCMP and one
 for the reset level of `cmp_in`, about 9 uA each. The offset before calibration (`offset_raw_lsb`, reported only) is 25.8, 31.3 and
 20.6 LSB at tt, ss_cold and ff_hot.
 
@@ -111,11 +123,65 @@ ran each block's shortest bench at the four corner crossings outside CI, and eve
 
 ![Code error at tt, extracted DAC (make plots)](doc/code_error.png)
 
-Not built yet, and listed in `signoff/pending`: the real-number model and its rows, the controller's
-self-checking bench, reset test and OpenROAD flow, DVDD power on the routed controller, two of the four
-planted faults (the model-moving circuit fault and the logic fault) and the datasheet. The DAC array is
-drawn and extracted; its top plates end on labels inside the array and still need a route to the
-comparator and the sample switch when the whole core is drawn.
+Every row of the specification is met in that run. `signoff/tupwin.toml` ends `SIGNOFF OPEN` on one
+item, a 'tool:' row in `signoff/pending`: the locked goal on `offset_raw_lsb` is a bench figure, which a
+goal of a configuration of kind models cannot see, so `adc_window` prints it instead (25.8, 31.3 and
+20.6 LSB at tt, ss_cold and ff_hot). The DAC array is drawn and extracted; its top plates end on labels
+inside the array and still need a route to the comparator and the sample switch when the whole core is
+drawn.
+
+## Real-number model
+
+`model/adc_model.sv` models the analog core by its charge equations, and `model/model_tb.sv` runs it
+under the same `rtl/controller.sv` in Icarus. While tracking, `top` follows the input, `top_lsb` sits at
+VREF and the range bottoms follow `vs`. When tracking ends the charges on the two floating nodes are
+fixed, `cmp_in` adds its reset charge when `connect` rises, and every strobe solves the two nodes'
+charge equations for the voltage on `top` with the bottom plates of the word in force. The comparator
+decides on that voltage against VCMP with its offset and, where a seed is given, a noise draw.
+
+| Parameter | From |
+|---|---|
+| coupling of each of the 13 bottom plates to `top` and to `top_lsb`, self capacitances of both, bridge, `cmp_in` | AC currents at 1 MHz into sources holding `top` at VCMP and `top_lsb` at 0.6 V, one control cleared at a time with the AC on VREF (extracted array, schematic switches, preamplifier and sample switch) |
+| charge that the switches leave on `top` (offset, gain and bow, a quadratic in VIN) and on `top_lsb` | held voltages after nine sampling cycles from 0 to 1.2 V, each with a word that brings `top` near VCMP, less the charge of ideal switches |
+| VREF, VCMP and the `cmp_in` reset level | operating point of the same deck |
+| comparator offset | a second preamplifier on its own bias, nulled at the operating point |
+| noise, an estimate | the `preamp_noise` testbench (.noise) for each decision, and kT/C of `top` for each sample |
+
+The `model` bench simulates these decks through the corner's header and netlist and then runs the
+model. Each of the 20 mismatch seeds (`tests/cases/model_seeds.txt`) is an ngspice run of the couplings
+deck with the kit's mismatch switched on at that seed, so its capacitor weights come from the kit's own
+MIM mismatch and its comparator offset from the kit's transistor mismatch. DNL and INL come from a
+transition search on the raw codes with noise off (a scan in one-LSB steps, then bisection to 1/128 LSB,
+endpoint definition). The offset is the mean error of the eight window cases after calibration at
+N = 16 with noise, and ENOB comes from a coherent 100 kHz sine of 4096 full-range conversions and a
+three-parameter fit after IEEE Std 1241. `adc_window` runs the same decks at its corner and compares
+the model's codes for its own inputs with the transistors'.
+
+The agreement row has no margin by nature. At N = 1 one raw code more or less in the calibration moves
+the gain by 0.13% and a code near 980 by about one LSB, so a model whose transitions lie a tenth of an
+LSB from the transistors' can differ by two codes. Taking the calibration levels from the reference
+source rather than from the VREF node brought the model within one code at every corner (Design
+failures, section Real-number model).
+
+## Controller sign-off
+
+- The `logic` bench runs `benches/logic/controller_tb.sv`, a self-checking testbench around the
+  controller and the model, in 21 named cases: navg 0 to 7, a comparator stuck low and high and swapped
+  calibration levels (design review R5), set-points 0 and 1023, a window input beyond the reach, mode
+  and set-point changes, reset during calibration, during a conversion and with `done` high, and 2049
+  full-range conversions from 0 to 1.2 V. It checks every code against the correction computed exactly
+  from the calibration sums (a code one away only where the exact value lies within the controller's
+  truncation of 1/G of a half), the rates, `done`, `over`, `cal_done` and the calibration length. The
+  reset test drives every input unknown or random before and during reset, on the RTL and on the routed
+  netlist.
+- `flow/openroad.tcl` runs the stock OpenROAD-flow-scripts on sky130hd at 32 MHz with the slow and fast
+  corners, and `flow/controller.sdc` holds the 5% derate. The negative-edge register of `track`, the two
+  clock gates and the strobe are timed as what they are. The `flow` bench times the routed database at
+  each corner in its own session and reads the router's last violation count.
+- Planted faults: `short_stage1_loads` (preamplifier, caught by `preamp_noise`),
+  `range1_pulldown_from_r0` (range driver, caught by the model's DNL), `bit9_unit_on_bit8` (DAC layout,
+  caught by LVS in `signoff/cdac.toml`) and `code_rounding_dropped` (controller, caught by the `logic`
+  bench). Each was caught in the run above.
 
 ## Pins
 
@@ -150,8 +216,9 @@ below 3.4 V (`switch_stress`, ff_hot), but such inputs lie above the top code.
 ## Using it
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, which judges every row of
-the specification), ngspice 45 with d_cosim and Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`),
-Magic, netgen and KLayout (the drawn DAC), tclsh and make, and the sky130A kit under `$PDK_ROOT`;
+the specification), ngspice 45 with d_cosim and Icarus Verilog, Yosys with read_slang, OpenROAD with
+OpenSTA and OpenROAD-flow-scripts under `$FLOW_HOME` (the controller's flow), Magic, netgen and KLayout
+(the drawn DAC and the flow's GDS), tclsh and make, and the sky130A kit under `$PDK_ROOT`;
 `make plots` also needs gnuplot. Only a run of `signoff` whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in
 `signoff/pending`.
@@ -161,15 +228,17 @@ make          # builds the controller, then a calibrated window sequence at typi
 make test     # what CI runs: build, tests of the measurement code, signoff run, and the open list
 ```
 
-Other targets: `make power` (DVDD power alone), `make unit` (the measurement tests alone), `make layout`
+Other targets: `make flow` (the routed controller in `build/flow`, which `make` builds too, about six
+minutes on four cores), `make power` (DVDD power of the routed controller alone), `make unit` (the measurement tests alone), `make layout`
 (the drawn DAC, `build/layout/cdac_array.gds`, which `make` builds too), `make layout_plot`
 (`doc/cdac_array.png` from that GDS through KLayout, by `doc/cdac_array_png.py`), `make tg-compare`
 (the sample switch against two transmission gates, into `doc/sample_switch_tg.md`), `make crossings`
 (each block's shortest bench at the corner crossings and the open converter cases, into
 `doc/crossings.md`, about ten minutes on four cores) and `make plots`, which reruns the converter at tt and
 the sample switch at tt and ss_cold and writes `doc/code_error.png` and `doc/sample_switch.png` through
-`doc/plots.tcl` (needs gnuplot). The PNG files and the two Markdown tables are generated by those
-scripts.
+`doc/plots.tcl` (needs gnuplot). `make datasheet-table`, `datasheet-plots` and `datasheet-power`, each with
+`RUNS=` and `COMMIT=`, write the datasheet's table, its curves and `doc/power_by_block.md` from the
+folders of a signoff run. The PNG files and the generated Markdown tables are made by those scripts.
 
 ## Layout of the project
 
@@ -178,8 +247,9 @@ scripts.
 | analog/ | one SPICE subcircuit per block, and `adc_core.spice`, which wires the six together |
 | layout/ | the Magic Tcl script that draws `cdac_array` from the kit's generators |
 | rtl/ | the controller and its one-vector wrapper for ngspice's d_cosim |
-| benches/ | block testbenches (ngspice decks), converter and stress testbenches (Tcl), the crossing configuration |
-| flow/ | Yosys synthesis, the DVDD power run and the crossing runs |
+| model/ | the real-number model of the analog core and its Icarus testbench |
+| benches/ | block testbenches (ngspice decks), converter, stress, model, logic and flow testbenches (Tcl), the controller's SystemVerilog testbenches, the crossing configuration |
+| flow/ | the OpenROAD flow of the controller with its SDC, the DVDD power run and the crossing runs |
 | signoff/ | the sign-off configurations (`tupwin.toml` for the converter, `cdac.toml` for the drawn DAC), the locked limits and the open list |
 | tests/ | tests of the measurement code, input cases, the transmission-gate netlists and planted faults |
-| doc/ | design review, design failures, crossing and switch tables, plots and their generators |
+| doc/ | datasheet, design review, design failures, crossing, switch and power tables, plots and their generators |

@@ -6,7 +6,7 @@ The six blocks of the analog core are placed at the top level of the converter t
 `adc_full`, with a 0 V source in series with every AVDD and VREF pin and with the IBIAS input.
 The testbench is otherwise the same: the controller in d_cosim, calibration at N = 1 and the
 eight full-range conversions of the full-range input list, with the currents averaged over the
-conversions. Its header and cell netlists are those of the run `build/work/datasheet/tt` on commit a4cdc8b (work tree),
+conversions. Its header and cell netlists are those of the run `/tmp/x/build/signoff/tupwin` on commit 6c0839a,
 so the DAC array is the extracted layout and the other blocks are schematics. DVDD is the figure
 `dvdd_uw` of that run, the controller's power from OpenSTA with gate-level activity.
 
@@ -19,8 +19,8 @@ so the DAC array is the extracted layout and the other blocks are schematics. DV
 | replica_bias | 23.29 | 21.59 |  | 44.88 |
 | latch | 3.67 |  |  | 3.67 |
 | IBIAS input | 18.19 |  |  | 18.19 |
-| controller | | | 231.00 | 231.00 |
-| all | 163.86 | 47.74 | 231.00 | 442.60 |
+| controller | | | 293.00 | 293.00 |
+| all | 163.86 | 47.74 | 293.00 | 504.60 |
 
 The sources themselves delivered 163.86 uW from AVDD and 47.74 uW from VREF in this run,
 against 163.86 uW and 47.74 uW in the unmetered testbench of the same run.
@@ -30,5 +30,5 @@ current source with a 10 Mohm resistor in parallel.
 ## Command
 
 ```
-make datasheet-power RUNS=build/work/datasheet/tt COMMIT="a4cdc8b (work tree)"
+make datasheet-power RUNS=/tmp/x/build/signoff/tupwin COMMIT="6c0839a"
 ```
