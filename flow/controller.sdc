@@ -19,7 +19,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X \
 set_load 0.010 [all_outputs]
 
 # INPUTS
-# rst_n is released by a synchroniser on clk, so its release is timed like the other inputs
+# rst_n must be released in step with clk, by a synchroniser outside the controller, so its release is
+# timed like the other inputs
 set_input_delay -clock clk -max 10.0 [get_ports {rst_n setpoint[*] mode navg[*]}]
 set_input_delay -clock clk -min 1.0 [get_ports {rst_n setpoint[*] mode navg[*]}]
 

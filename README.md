@@ -177,7 +177,10 @@ failures, section Real-number model).
 - `flow/openroad.tcl` runs the stock OpenROAD-flow-scripts on sky130hd at 32 MHz with the slow and fast
   corners, and `flow/controller.sdc` holds the 5% derate. The negative-edge register of `track`, the two
   clock gates and the strobe are timed as what they are. The `flow` bench times the routed database at
-  each corner in its own session and reads the router's last violation count.
+  each corner in its own session and reads the router's last violation count. The strobe is timed as a data output
+  against the clock. The minimum check only asks that the enable not reach the gate before the rising
+  edge does, which stands in for the glitch condition at the gate itself; the flow's runs gave about
+  0.3 ns of margin there at the fast corner, and a clock-gate cell for the strobe would make it exact.
 - Planted faults: `short_stage1_loads` (preamplifier, caught by `preamp_noise`),
   `range1_pulldown_from_r0` (range driver, caught by the model's DNL), `bit9_unit_on_bit8` (DAC layout,
   caught by LVS in `signoff/cdac.toml`) and `code_rounding_dropped` (controller, caught by the `logic`
@@ -193,7 +196,7 @@ failures, section Real-number model).
 | VCAL_LO, VCAL_HI | input | calibration levels at VREF/8 and 7 VREF/8 |
 | IBIAS | input | 10 uA sourced from AVDD into the pin |
 | clk | input | 32 MHz |
-| rst_n | input | asynchronous reset, low active; calibration starts 32 cycles after it rises |
+| rst_n | input | reset, low active, asserted at any time and released in step with clk; calibration starts 32 cycles after it rises |
 | setpoint[9:0] | input | window centre, taken at the start of each conversion |
 | mode | input | 1 = window conversion, 0 = full range, taken at the start of each conversion |
 | navg[2:0] | input | N = 2^navg conversions of each calibration level; values above 4 are taken as 4 |

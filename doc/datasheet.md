@@ -68,6 +68,8 @@ Limits of use:
   switches is shown within its rating over that range by `switch_stress`. Below ground the input mux
   junctions see more than their 1.95 V rating at 1.89 V.
 - navg values above 4 act as 4.
+- `rst_n` may fall at any time, but must rise in step with `clk`, from a reset synchroniser outside the
+  IP. The flow times its release like the other inputs, 10 ns after the rising edge at most.
 
 ## Conversion timing
 
