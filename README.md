@@ -61,8 +61,9 @@ that interlock.
 
 Figures of the last whole run of `.ci/run` on a clean clone of commit 6c0839a (`make`, then `make test`:
 `signoff run` on `signoff/cdac.toml` and on `signoff/tupwin.toml` at tt, ss_cold and ff_hot, planted
-faults included; 26.6 minutes on 8 cores, of which 7 are the OpenROAD flow). Later commits of this
-landing changed documents only. The DAC array with its drivers is the extracted layout in every
+faults included; 26.6 minutes on 8 cores, of which 7 are the OpenROAD flow). The later commits changed
+documents, comments and a label of the datasheet generator, and the same run on commit 0840eee gave the
+same figures in 23.5 minutes. The DAC array with its drivers is the extracted layout in every
 testbench that holds it ("extracted" below); the other blocks are schematics with junction areas and
 estimated wire loads. Model rows come from the real-number model with parameters from block runs at the
 same corner. Mismatch rows use 5 fixed seeds at tt and at ss_cold, the comparator's 30 seeds at tt,
