@@ -85,13 +85,31 @@ proc logic::final_count {text name} {
   return [scan $value %d]
 }
 
-# Failed checks of the controller bench, each a list of case, edge and text. Their number must
-# match the final count.
-proc logic::failed_checks {text count} {
+# A count that the log prints once on a line of its own, "$name=N", anywhere before the final count
+proc logic::count_line {text name} {
+  set values {}
+  foreach line [split $text \n] {
+    set line [string trim $line]
+    if {![string match "$name=*" $line]} continue
+    set value [string range $line [string length "$name="] end]
+    if {![regexp {^[0-9]{1,9}$} $value]} {
+      error "garbled count '$line'"
+    }
+    lappend values [scan $value %d]
+  }
+  if {[llength $values] != 1} {
+    error "the log gives [llength $values] '$name=' lines, expected 1"
+  }
+  return [lindex $values 0]
+}
+
+# Failed checks of the controller bench, each a list of case, edge and text, from the lines that start
+# with $tag. Their number must match the count.
+proc logic::failed_checks {text count {tag logic_fail}} {
   set checks {}
   foreach line [split $text \n] {
-    if {![string match "logic_fail *" $line]} continue
-    if {![regexp {^logic_fail case=(\S+) edge=([0-9]+): (.+)$} [string trim $line] -> name edge what]} {
+    if {![string match "$tag *" $line]} continue
+    if {![regexp "^$tag case=(\\S+) edge=(\[0-9\]+): (.+)\$" [string trim $line] -> name edge what]} {
       error "garbled failure line '$line'"
     }
     lappend checks [list $name $edge $what]
@@ -125,12 +143,14 @@ proc logic::controller_bench {folder models} {
   variable root
   variable bench_cycles
   set sources [concat $models [list [file join $root rtl controller.sv] [file join $root model adc_model.sv] \
-    [file join $root benches logic controller_tb.sv]]]
+    [file join $root benches logic linear_core.sv] [file join $root benches logic controller_tb.sv]]]
   set vvp [compile $folder controller_tb controller_tb #0 $sources]
   set log [file join $folder controller_tb.log]
   set text [simulate $vvp $log $bench_cycles]
   set count [final_count $text logic_failures]
   set checks [failed_checks $text $count]
+  set rounding [count_line $text rounding_failures]
+  set rounding_checks [failed_checks $text $rounding rounding_fail]
   foreach line [split $text \n] {
     if {[regexp {^logic_case (\S+) checks=([0-9]+) failures=([0-9]+)} $line -> name made failed]} {
       puts [format "case %-22s %5d checks, %d failed" $name $made $failed]
@@ -145,7 +165,14 @@ proc logic::controller_bench {folder models} {
     }
     puts "failed check in $name at edge $edge: $what"
   }
-  return $count
+  foreach check [lrange $rounding_checks 0 39] {
+    lassign $check name edge what
+    puts "failed rounding check in $name at edge $edge: $what"
+  }
+  if {[llength $rounding_checks] > 40} {
+    puts "and [expr {[llength $rounding_checks] - 40}] more failed rounding checks in $log"
+  }
+  return [list $count $rounding]
 }
 
 # The reset test on the RTL, or on a gate-level netlist with the kit's unit delays.
@@ -180,12 +207,13 @@ proc logic::main {arguments} {
   file mkdir $folder
   set models [kit_models]
 
-  set failures [controller_bench $folder $models]
+  lassign [controller_bench $folder $models] failures rounding
   set unknown [reset_test $folder $models rtl [file join $root rtl controller.sv] #0]
   if {$netlist ne ""} {
     incr unknown [reset_test $folder $models netlist $netlist #1]
   }
   puts "failures = $failures"
+  puts "rounding_failures = $rounding"
   puts "unknown_outputs = $unknown"
 }
 

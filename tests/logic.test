@@ -62,6 +62,21 @@ test failed_checks-3 {a garbled failure line fails} -body {
   logic::failed_checks "logic_fail navg_0 code 518\nlogic_failures=1\n" 1
 } -returnCodes error -match glob -result {garbled failure line*}
 
+test failed_checks-4 {rounding failures are read under their own tag, and never as failures} -body {
+  set text "rounding_fail case=rounding edge=39513: conversion 102 (full range, set-point 862, input 843.504 LSB): code 843, exactly 844\nrounding_failures=1\nlogic_failures=0\n"
+  list [logic::failed_checks $text 1 rounding_fail] [logic::failed_checks $text 0]
+} -result {{{rounding 39513 {conversion 102 (full range, set-point 862, input 843.504 LSB): code 843, exactly 844}}} {}}
+
+test count_line-1 {a count given once before the final line is read} -body {
+  logic::count_line "controller_tb checks=9 cycles=40\nrounding_failures=12\nlogic_failures=0\n" rounding_failures
+} -result 12
+
+test count_line-2 {a missing, repeated or garbled count fails} -body {
+  list [catch {logic::count_line "logic_failures=0\n" rounding_failures} one] $one \
+    [catch {logic::count_line "rounding_failures=1\nrounding_failures=1\n" rounding_failures} two] $two \
+    [catch {logic::count_line "rounding_failures=x\n" rounding_failures} three] $three
+} -result {1 {the log gives 0 'rounding_failures=' lines, expected 1} 1 {the log gives 2 'rounding_failures=' lines, expected 1} 1 {garbled count 'rounding_failures=x'}}
+
 test unknown_bits-1 {unknown output bits are listed by name} -body {
   logic::unknown_bits "reset_unknown over is x right after rst_n fell, t_ns=148.438\nunknown_outputs=1\n" 1
 } -result {{over {is x right after rst_n fell, t_ns=148.438}}}

@@ -40,14 +40,15 @@ module controller_tb;
   logic       stuck_level = 1'b0;
   logic       swapped = 1'b0;              // the core sees sel_lo and sel_hi crossed
   logic       clock_hold = 1'b0;           // clk stays low
-  wire        model_decision, decision;
+  logic       linear = 1'b0;               // the linear stand-in decides instead of the model
+  wire        model_decision, linear_decision, decision;
   wire  [9:0] dac, code;
   wire  [2:0] rng;
   wire        track, connect, sel_lo, sel_hi, strobe, done, cal_done, over;
   wire        core_sel_lo = swapped ? sel_hi : sel_lo;
   wire        core_sel_hi = swapped ? sel_lo : sel_hi;
 
-  assign decision = stuck ? stuck_level : model_decision;
+  assign decision = stuck ? stuck_level : linear ? linear_decision : model_decision;
 
   logic        pd = 1'b0, cal_req = 1'b0, fallback = 1'b0;
   wire         full, core_pd;
@@ -60,6 +61,9 @@ module controller_tb;
 
   adc_model core (.vin, .dac, .rng, .track, .connect, .sel_lo(core_sel_lo), .sel_hi(core_sel_hi),
                   .strobe, .decision(model_decision));
+
+  linear_core linear_model (.vin, .dac, .rng, .track, .sel_lo(core_sel_lo), .sel_hi(core_sel_hi), .strobe,
+                            .decision(linear_decision));
 
   // STREAMS
   // Conversion k samples stream_inputs[k] and must use the mode and set-point on the pins when
@@ -119,6 +123,20 @@ module controller_tb;
     checks++;
     case_checks++;
     if (!ok) fail(what);
+  endtask
+
+  // Exact-rounding checks of the rounding case count apart from the others
+  bit    rounding_case = 1'b0;
+  int    rounding_failures = 0;
+  int    rounding_checks = 0;
+  string rounding_lines [$];
+
+  task automatic expect_rounding(input bit ok, input string what);
+    rounding_checks++;
+    if (!ok) begin
+      rounding_failures++;
+      rounding_lines.push_back($sformatf("rounding_fail case=%s edge=%0d: %s", case_name, edges, what));
+    end
   endtask
 
   // CORRECTION RECORDS
@@ -339,6 +357,8 @@ module controller_tb;
     case_checks = 0;
     reset_reported = 1'b0;
     stuck = 1'b0;
+    linear = 1'b0;
+    rounding_case = 1'b0;
     swapped = 1'b0;
     navg = 3'd0;
     pd = 1'b0;
@@ -533,6 +553,32 @@ module controller_tb;
     return int'(value);
   endfunction
 
+  // EXACT OUTPUTS
+  // From the sums of one loaded correction alone, in integers. With D = S_hi - S_lo and
+  // y = 128 D + 768 (N raw - S_lo): code = round(y / D) with halves up, code_fine = floor(16 y / D) and
+  // window_error = floor(16 768 N (raw - D0) / D), clamped as the pins are.
+  function automatic longint floor_divide(input longint numerator, input longint denominator);
+    longint quotient;
+    quotient = numerator / denominator;
+    if (numerator % denominator != 0 && ((numerator < 0) != (denominator < 0))) quotient--;
+    return quotient;
+  endfunction
+
+  task automatic exact_outputs(input int snapshot, input int raw_value, input int start_value, input bit window,
+                               output int code_exact, output int fine_exact, output int error_exact);
+    longint low, high, count, difference, scaled, rounded, fine;
+    low = snapshot_lo[snapshot];
+    high = snapshot_hi[snapshot];
+    count = 1 << snapshot_shift[snapshot];
+    difference = (high - low) & 64'hffff;
+    scaled = 128 * difference + 768 * (count * raw_value - low);
+    rounded = floor_divide(2 * scaled + difference, 2 * difference);
+    fine = floor_divide(16 * scaled, difference);
+    code_exact = rounded < 0 ? 0 : rounded > 1023 ? 1023 : int'(rounded);
+    fine_exact = rounded < 0 ? 0 : rounded > 1023 ? 16368 : fine < 0 ? 0 : int'(fine);
+    error_exact = window ? int'(floor_divide(16 * 768 * count * (raw_value - start_value), difference)) : 0;
+  endtask
+
   // floor(x) for some x within tolerance of exact, or round() of it
   function automatic bit floor_near(input int value, input real exact, input real tolerance);
     return value == $rtoi($floor(exact - tolerance)) || value == $rtoi($floor(exact + tolerance));
@@ -548,12 +594,14 @@ module controller_tb;
   //     (0.27 at most), so a value one away is accepted only where the exact value lies that close to a
   //     step.
   // (c) |code - VIN 1024 / VREF| <= 2 for inputs in 0 to VREF inside the search's reach.
+  // (d) In the rounding case, code, code_fine and window_error against their exact values from the sums.
   // over must be high beyond the reach or when the code is clamped, and low well inside the reach.
   // full must give the mode that the conversion had to use, after fallback.
   task automatic check_conversion(input int index);
     bit     window, requested, next_fallback;
     int     setpoint_code, code_value, fine_value, error_value, raw_value, lengths, snapshot;
     int     start_expected, start_value, code_expected, fine_expected, error_expected, next_start;
+    int     code_exact, fine_exact_code, error_exact_code;
     longint gain_q, inverse_q, mean_q, product, fine_full, rounded;
     real    input_lsb, gain_value, mean_value, exact, fine_exact, error_exact, tolerance, start, distance;
     bit     over_value, over_expected, clamped, clamp_border, outside, inside_reach, well_inside, at_edge;
@@ -610,6 +658,16 @@ module controller_tb;
                           mean_q));
     if (window && raw_value == start_value)
       expect_true(error_value == 0, $sformatf("%s: window_error %0d at raw = D0", label, error_value));
+
+    // (d) exact, in the rounding case
+    if (rounding_case) begin
+      exact_outputs(snapshot, raw_value, start_value, window, code_exact, fine_exact_code, error_exact_code);
+      expect_rounding(code_value == code_exact && fine_value == fine_exact_code && error_value == error_exact_code,
+                      $sformatf("%s: code %0d fine %0d window_error %0d, exactly %0d %0d %0d from raw %0d, D0 %0d, S_lo %0d, S_hi %0d, N %0d",
+                                label, code_value, fine_value, error_value, code_exact, fine_exact_code,
+                                error_exact_code, raw_value, start_value, snapshot_lo[snapshot],
+                                snapshot_hi[snapshot], 1 << snapshot_shift[snapshot]));
+    end
 
     // (b) real
     exact = 128.0 + (raw_value - mean_value) / gain_value;
@@ -902,6 +960,42 @@ module controller_tb;
     calibrate_and_run();
     end_case();
 
+    // CORRECTION ROUNDING
+    // The linear core gives S_lo = 640 and S_hi = 3800 at N = 4, so an exact value is
+    // 128 + 384 (raw - 160) / 395. Its raw codes are those whose exact value lies within 0.02 LSB of a
+    // half-integer, or whose exact code_fine lies within 0.01 of an integer, each converted in full range
+    // and then in a window whose set-point lies up to 18 codes away.
+    begin_case("rounding");
+    navg = 3'd2;
+    linear = 1'b1;
+    rounding_case = 1'b1;
+    linear_model.gain = 3160.0 / 3072.0;
+    linear_model.offset = 160.5 - 128.0 * linear_model.gain;
+    begin
+      int  remainder, fine_remainder, picked, setpoint_code;
+      int  setpoint_steps [4] = '{-18, -6, 6, 18};
+      real exact;
+      picked = 0;
+      for (int raw = 0; raw <= RAW_MAX; raw++) begin
+        remainder = ((384 * (raw - 160)) % 395 + 395) % 395;
+        fine_remainder = ((6144 * (raw - 160)) % 395 + 395) % 395;
+        exact = 128.0 + 384.0 * (raw - 160) / 395.0;
+        if (exact < 0.0 || exact > 1023.0) continue;
+        if ((2 * remainder - 395 <= 15 && 395 - 2 * remainder <= 15) || fine_remainder <= 3 || fine_remainder >= 392) begin
+          setpoint_code = $rtoi($floor(exact + 0.5)) + setpoint_steps[picked % 4];
+          if (setpoint_code < 0) setpoint_code = 0;
+          if (setpoint_code > 1023) setpoint_code = 1023;
+          add(0, setpoint_code, exact);
+          add(1, setpoint_code, exact);
+          picked++;
+        end
+      end
+    end
+    calibrate_and_run();
+    expect_true(snapshot_lo.size() > 0 && snapshot_lo[0] == 640 && snapshot_hi[0] == 3800,
+                "the linear core did not give S_lo = 640 and S_hi = 3800");
+    end_case();
+
     // POWER-DOWN
     // pd rises once a conversion is sampled; that conversion ends with its done, the controller sleeps
     // and, 32 cycles after pd falls, converts again with the same correction
@@ -1112,7 +1206,9 @@ module controller_tb;
     end_case();
 
     foreach (failure_lines[index]) $display("%s", failure_lines[index]);
-    $display("controller_tb checks=%0d cycles=%0d", checks, edges);
+    foreach (rounding_lines[index]) $display("%s", rounding_lines[index]);
+    $display("controller_tb checks=%0d cycles=%0d rounding_checks=%0d", checks, edges, rounding_checks);
+    $display("rounding_failures=%0d", rounding_failures);
     $display("logic_failures=%0d", failures);
     $finish;
   end
