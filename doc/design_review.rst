@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
 below were fixed in the plan. A second reading of the plan added S1 and S2, and the first transistor
 runs of the whole converter added S3 and S4. A review of the landed converter, which read its netlists
 and ran its testbenches with extra node saves, added V1 to V8, and the work on V1 added V9. A review of the drawn DAC, the model and the controller's
-sign-off added W1 to W8, and a review of the plan beyond the specification added X1 to X5. Each row names the
+sign-off added W1 to W8, a review of the plan beyond the specification added X1 to X5, and a check of
+the correction against exact arithmetic added Y1. Each row names the
 testbench or run that covers the finding. A run marked *open* is not built yet and stands in the
 project's open list (``signoff/pending``).
 
@@ -277,3 +278,8 @@ project's open list (``signoff/pending``).
      - Moderate
      - ``top`` is budgeted at 7 fF outside the leaves and carried as such in ``adc_core``.
      - Own row ``raw_headroom`` at every corner.
+   * - Y1
+     - Truncated 1/G rounded values just above a half-integer down (raw 896 gave 843, exactly 843.504).
+     - Minor
+     - 1/G with 30 fractional bits and a bias of 2^-15 fine steps.
+     - Own row ``logic_rounding``; the ``logic`` bench checks every code exactly.

@@ -148,10 +148,11 @@ module controller #(
   logic [2:0]         shift;          // log2 N, taken when calibration starts
   logic [5:0]         cal_count;      // calibration conversions finished
   logic [15:0]        sum_lo, sum_hi;
-  logic [17:0]        gain_quotient, inverse_quotient;
+  logic [17:0]        gain_quotient;
+  logic [31:0]        inverse_quotient;
   logic [15:0]        mean_candidate;
   logic [17:0]        gain;           // G in use, 16 fractional bits
-  logic [17:0]        gain_inverse;   // 1/G in use, 16 fractional bits
+  logic [30:0]        gain_inverse;   // 1/G in use, 30 fractional bits
   logic [15:0]        mean_lo;        // m_lo in use, 4 fractional bits
   logic               divide_gain_done, divide_inverse_done, divide_gain_busy, divide_inverse_busy;
   logic               quotients_ready, calibration_finished, load_correction;
@@ -437,16 +438,22 @@ module controller #(
 
   // CORRECTION
   // (16 raw - m_lo) / G is split at D0: the part from m_lo to D0 changes only with the start word,
-  // and the part from D0 to raw is a short multiply that also gives the window error
+  // and the part from D0 to raw is a short multiply that also gives the window error.
+  // 1/G is truncated, so a product falls short of its exact value by less than |16 raw - m_lo| 2^-30
+  // fine steps, at most 17920 2^-30. Adding 2^-15 makes the error positive and keeps it below 1/D, where
+  // D = S_hi - S_lo is at most 14745 and the exact value of 16 (128 + (raw - m_lo) / G) is a multiple of
+  // 1/D. The floor of the sum is then the floor of the exact value, and code, which rounds it, is
+  // round() of the exact value. The window error takes the same bias.
   logic signed [12:0] raw;
   logic               result_edge;    // that search ended at the edge of its reach
   logic               result_window;  // that search was a window conversion
   logic signed [10:0] raw_from_start; // raw - D0, within -559 to 558
   logic signed [17:0] start_offset;   // 16 D0 - m_lo
-  logic signed [37:0] start_scaled;   // (16 D0 - m_lo) / G, 20 fractional bits
-  logic signed [29:0] step_scaled;    // (raw - D0) / G, 16 fractional bits
-  logic signed [37:0] code_sum;
-  logic signed [21:0] fine_value;     // 16 (128 + (raw - m_lo) / G), truncated
+  logic signed [48:0] start_scaled;   // (16 D0 - m_lo) / G, 34 fractional bits
+  logic signed [41:0] step_scaled;    // (raw - D0) / G, 30 fractional bits
+  logic signed [41:0] error_sum;      // the same with the bias
+  logic signed [49:0] code_sum;
+  logic signed [21:0] fine_value;     // floor(16 (128 + (raw - m_lo) / G))
   logic signed [17:0] code_rounded;
   logic               code_clamped;
 
@@ -454,9 +461,9 @@ module controller #(
   assign start_offset   = $signed({1'b0, start_word, 4'b0}) - $signed({2'b00, mean_lo});
   assign start_scaled   = start_offset * $signed({1'b0, gain_inverse});
   assign step_scaled    = raw_from_start * $signed({1'b0, gain_inverse});
-  assign code_sum       = start_scaled + (38'(step_scaled) <<< 4) + (38'sd128 <<< 20);
-  assign fine_value     = 22'(code_sum >>> 16);
-  // code rounds the truncated fine code, which gives the same code as rounding the exact value
+  assign error_sum      = step_scaled + 42'sd2048;
+  assign code_sum       = start_scaled + (50'(error_sum) <<< 4) + (50'sd128 <<< 34);
+  assign fine_value     = 22'(code_sum >>> 30);
   assign code_rounded   = 18'((fine_value + 22'sd8) >>> 4);
   assign code_clamped   = code_rounded < 0 || code_rounded > 18'sd1023;
 
@@ -572,7 +579,7 @@ module controller #(
       window_error <= '0;
     end else begin
       full         <= !result_window;
-      window_error <= result_window ? 10'(step_scaled >>> 12) : '0;
+      window_error <= result_window ? 10'(error_sum >>> 26) : '0;
       over         <= code_clamped || result_edge;
       if (code_rounded < 0) begin
         code      <= '0;
@@ -633,20 +640,22 @@ module controller #(
       else if ((phase == WAITING || phase == WAKING) && wait_count != 8'(WAIT_CYCLES - 1))
         wait_count <= wait_count + 8'd1;
 
-      // G, 1/G and m_lo change together, and only after a range check
+      // G, 1/G and m_lo change together, and only after a range check. 1/G lies below 1/0.9, so the
+      // quotient's top bit is zero.
       if (load_correction) begin
         gain         <= gain_quotient;
-        gain_inverse <= inverse_quotient;
+        gain_inverse <= inverse_quotient[30:0];
         mean_lo      <= mean_candidate;
       end
     end
   end
 
-  // G = (S_hi - S_lo) / (768 N) and 1/G = 768 N / (S_hi - S_lo), both with 16 fractional bits
+  // G = (S_hi - S_lo) / (768 N) with 16 fractional bits and 1/G = 768 N / (S_hi - S_lo) with 30. The
+  // inverse takes two bits a cycle, so it is ready before G and the division keeps its 21 cycles.
   logic [15:0] sum_difference;
   assign sum_difference = sum_hi - sum_lo;
 
-  divider u_divide_gain (
+  divider #(.QUOTIENT_BITS(18), .STEP_BITS(1)) u_divide_gain (
     .clk         (calibration_clock),
     .rst_n       (rst_n),
     .start       (divide_start),
@@ -657,11 +666,11 @@ module controller #(
     .finished    (divide_gain_done)
   );
 
-  divider u_divide_inverse (
+  divider #(.QUOTIENT_BITS(32), .STEP_BITS(2)) u_divide_inverse (
     .clk         (calibration_clock),
     .rst_n       (rst_n),
     .start       (divide_start),
-    .numerator   ((34'd768 << shift) << 16),
+    .numerator   ((48'd768 << shift) << 30),
     .denominator (sum_difference),
     .quotient    (inverse_quotient),
     .busy        (divide_inverse_busy),
@@ -670,24 +679,43 @@ module controller #(
 
 endmodule
 
-module divider (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic        start,
-  input  logic [33:0] numerator,
-  input  logic [15:0] denominator,
-  output logic [17:0] quotient,
-  output logic        busy,
-  output logic        finished
+// Restoring division of a numerator whose top 16 bits lie below the denominator, STEP_BITS a cycle
+module divider #(
+  parameter int QUOTIENT_BITS = 18,
+  parameter int STEP_BITS     = 1
+) (
+  input  logic                       clk,
+  input  logic                       rst_n,
+  input  logic                       start,
+  input  logic [QUOTIENT_BITS+15:0]  numerator,
+  input  logic [15:0]                denominator,
+  output logic [QUOTIENT_BITS-1:0]   quotient,
+  output logic                       busy,
+  output logic                       finished
 );
 
-  logic [16:0] remainder;
-  logic [17:0] low_bits;              // numerator bits still to shift in
-  logic [4:0]  count;
-  logic        overflow;
-  logic [16:0] shifted;
+  localparam int STEPS = QUOTIENT_BITS / STEP_BITS;
 
-  assign shifted = {remainder[15:0], low_bits[17]};
+  if (STEPS * STEP_BITS != QUOTIENT_BITS || STEPS > 31) begin : step_check
+    $error("QUOTIENT_BITS must be a multiple of STEP_BITS, in at most 31 steps");
+  end
+
+  logic [15:0]              remainder;
+  logic [QUOTIENT_BITS-1:0] low_bits;           // numerator bits still to shift in
+  logic [4:0]               count;
+  logic                     overflow;
+  logic [15:0]              remainder_next;
+  logic [STEP_BITS-1:0]     bits_next;
+
+  always_comb begin
+    logic [16:0] shifted;
+    remainder_next = remainder;
+    for (int index = 0; index < STEP_BITS; index++) begin
+      shifted = {remainder_next, low_bits[QUOTIENT_BITS - 1 - index]};
+      bits_next[STEP_BITS - 1 - index] = shifted >= {1'b0, denominator};
+      remainder_next = 16'(bits_next[STEP_BITS - 1 - index] ? shifted - {1'b0, denominator} : shifted);
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -699,23 +727,18 @@ module divider (
       overflow  <= 1'b0;
       finished  <= 1'b0;
     end else if (start) begin
-      remainder <= numerator[33:18] < denominator ? {1'b0, numerator[33:18]} : '0;
-      overflow  <= numerator[33:18] >= denominator;
-      low_bits  <= numerator[17:0];
+      remainder <= numerator[QUOTIENT_BITS+:16] < denominator ? numerator[QUOTIENT_BITS+:16] : '0;
+      overflow  <= numerator[QUOTIENT_BITS+:16] >= denominator;
+      low_bits  <= numerator[QUOTIENT_BITS-1:0];
       quotient  <= '0;
-      count     <= 5'd18;
+      count     <= 5'(STEPS);
       busy      <= 1'b1;
       finished  <= 1'b0;
     end else if (busy) begin
-      if (shifted >= {1'b0, denominator}) begin
-        remainder <= shifted - {1'b0, denominator};
-        quotient  <= {quotient[16:0], 1'b1};
-      end else begin
-        remainder <= shifted;
-        quotient  <= {quotient[16:0], 1'b0};
-      end
-      low_bits <= {low_bits[16:0], 1'b0};
-      count    <= count - 5'd1;
+      remainder <= remainder_next;
+      quotient  <= {quotient[QUOTIENT_BITS-STEP_BITS-1:0], bits_next};
+      low_bits  <= low_bits << STEP_BITS;
+      count     <= count - 5'd1;
       if (count == 5'd1) begin
         busy     <= 1'b0;
         finished <= 1'b1;

@@ -260,31 +260,40 @@ test worst_entry-3 {no values, an unpaired name or a word fails} -body {
 } -result {1 {worst of no values} 1 {worst of no values} 1 {value of b 'x' is not a number}}
 
 # CONTROLLER ARITHMETIC
+set one [expr {1 << 30}]
 test correction-1 {with G = 1 and m_lo = 128 the code is the raw code and code_fine sixteen times it} -body {
-  list [linearity::correction 500 65536 2048] [linearity::correction 128 65536 2048]
+  list [linearity::correction 500 $one 2048] [linearity::correction 128 $one 2048]
 } -result {{fine 8000 code 500 clamped 0} {fine 2048 code 128 clamped 0}}
 
 test correction-2 {with G = 2 a raw step of two is one code, and the half between rounds up} -body {
-  list [linearity::correction 328 32768 2048] [linearity::correction 330 32768 2048] [linearity::correction 329 32768 2048]
+  set half [expr {1 << 29}]
+  list [linearity::correction 328 $half 2048] [linearity::correction 330 $half 2048] [linearity::correction 329 $half 2048]
 } -result {{fine 3648 code 228 clamped 0} {fine 3664 code 229 clamped 0} {fine 3656 code 229 clamped 0}}
 
-test correction-3 {code rounds half a code up from code_fine, which truncates} -body {
-  list [linearity::correction 0 65536 2040] [linearity::correction 0 65536 2041] [linearity::correction 300 65535 2048]
-} -result {{fine 8 code 1 clamped 0} {fine 7 code 0 clamped 0} {fine 4799 code 300 clamped 0}}
+test correction-3 {code rounds half a code up from code_fine, and the bias lifts a product that 1/G leaves just short} -body {
+  list [linearity::correction 0 $one 2040] [linearity::correction 0 $one 2041] [linearity::correction 300 [expr {$one - 1}] 2048]
+} -result {{fine 8 code 1 clamped 0} {fine 7 code 0 clamped 0} {fine 4800 code 300 clamped 0}}
 
 test correction-4 {codes beyond either end are clamped, and so is a fine value just below zero} -body {
-  list [linearity::correction -1 65536 2048] [linearity::correction 1024 65536 2048] \
-    [linearity::correction 1023 65536 2048] [linearity::correction 0 65536 2049]
+  list [linearity::correction -1 $one 2048] [linearity::correction 1024 $one 2048] \
+    [linearity::correction 1023 $one 2048] [linearity::correction 0 $one 2049]
 } -result {{fine 0 code 0 clamped 1} {fine 16368 code 1023 clamped 1} {fine 16368 code 1023 clamped 0} {fine 0 code 0 clamped 1}}
 
 test correction-5 {a fractional raw code, a zero 1/G or a word fails} -body {
-  list [catch {linearity::correction 1.5 65536 2048} message] $message \
-    [catch {linearity::correction 10 0 2048} message] $message [catch {linearity::correction 10 65536 m} message] $message
+  list [catch {linearity::correction 1.5 $one 2048} message] $message \
+    [catch {linearity::correction 10 0 2048} message] $message [catch {linearity::correction 10 $one m} message] $message
 } -result {1 {raw code '1.5' is not an integer} 1 {1/G must be positive, got 0} 1 {m_lo 'm' is not an integer}}
 
-test inverse_gain-1 {1/G follows from G at N = 1 and N = 16} -body {
-  list [linearity::inverse_gain 65536 0] [linearity::inverse_gain 66645 0] [linearity::inverse_gain 67413 4]
-} -result {65536 64445 63710}
+test correction-6 {at S_lo = 640 and S_hi = 3800 with N = 4, codes just above a half and a fine value on its step are exact} -body {
+  set inverse [linearity::inverse_gain 67413 2]
+  list [linearity::correction 896 $inverse 2560] [linearity::correction 537 $inverse 2560] \
+    [linearity::correction 950 $inverse 2560]
+} -result {{fine 13496 code 844 clamped 0} {fine 7912 code 495 clamped 0} {fine 14336 code 896 clamped 0}}
+
+test inverse_gain-1 {1/G follows from G at N = 1, 4 and 16} -body {
+  list [linearity::inverse_gain 65536 0] [linearity::inverse_gain 66645 0] [linearity::inverse_gain 67413 4] \
+    [linearity::inverse_gain 67413 2]
+} -result {1073741824 1055869040 1043840152 1043840152}
 
 test inverse_gain-2 {a G that no sum difference gives, a navg above 4 or a word fails} -body {
   list [catch {linearity::inverse_gain 65537 0} message] $message [catch {linearity::inverse_gain 65536 5} message] $message \

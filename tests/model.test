@@ -178,10 +178,10 @@ test dict_file-1 {a dictionary comes back from its file, and an unpaired one fai
 proc unit_run {} {
   set scan {}
   foreach raw {0 1 2 3 1023 1024} {
-    set expected [linearity::correction $raw 65536 2048]
+    set expected [linearity::correction $raw [expr {1 << 30}] 2048]
     lappend scan [dict create raw $raw fine [dict get $expected fine] code [dict get $expected code]]
   }
-  return [dict create calibration {gain 65536 gain_inverse 65536 mean_lo 2048} scan $scan \
+  return [dict create calibration [list gain 65536 gain_inverse [expr {1 << 30}] mean_lo 2048] scan $scan \
     transitions {1 0.001 2 0.002 3 0.003 1023 1.2 1024 1.201}]
 }
 
@@ -195,7 +195,7 @@ test corrected_outputs-2 {a code the controller gave otherwise, or a 1/G that G 
   set wrong [unit_run]
   dict set wrong scan [list {raw 3 fine 48 code 4}]
   set inverse [unit_run]
-  dict set inverse calibration gain_inverse 65535
+  dict set inverse calibration gain_inverse [expr {(1 << 30) - 1}]
   list [catch {model::corrected_outputs $wrong} message] [string match {the controller gave code 4 and code_fine 48 for raw 3*} $message] \
     [catch {model::corrected_outputs $inverse} message] $message
 } -result {1 1 1 {1/G of the run does not follow from its G}}

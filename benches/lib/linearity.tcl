@@ -368,8 +368,8 @@ proc linearity::worst_entry {values} {
 }
 
 # CONTROLLER ARITHMETIC
-# The correction as the controller computes it, from 1/G with 16 fractional bits and m_lo with 4.
-# 'clamped' marks a code held at 0 or 1023, or a code_fine held at 0 below zero while code reads 0.
+# The correction as the controller computes it, from 1/G with 30 fractional bits, m_lo with 4 and the
+# bias of 2^-15 fine steps that makes code_fine the floor of the exact value. 'clamped' marks a code held at 0 or 1023, or a code_fine held at 0 below zero while code reads 0.
 proc linearity::correction {raw gain_inverse mean_lo} {
   set raw [code $raw "raw code"]
   set gain_inverse [code $gain_inverse "1/G"]
@@ -377,7 +377,7 @@ proc linearity::correction {raw gain_inverse mean_lo} {
   if {$gain_inverse <= 0} {
     error "1/G must be positive, got $gain_inverse"
   }
-  set fine [expr {((16 * $raw - $mean_lo) * $gain_inverse + (128 << 20)) >> 16}]
+  set fine [expr {((16 * $raw - $mean_lo) * $gain_inverse + (2048 << 30) + (1 << 15)) >> 30}]
   set rounded [expr {($fine + 8) >> 4}]
   if {$rounded < 0} {
     return [dict create fine 0 code 0 clamped 1]
@@ -404,7 +404,11 @@ proc linearity::inverse_gain {gain navg} {
   if {$gain <= 0 || $difference <= 0 || ($difference << 16) / $scale != $gain} {
     error "no calibration sum difference gives G = $gain at navg $navg"
   }
-  return [expr {min((1 << 18) - 1, ($scale << 16) / $difference)}]
+  set inverse [expr {($scale << 30) / $difference}]
+  if {$inverse >= 1 << 31} {
+    error "1/G of G = $gain at navg $navg does not fit the controller's 31 bits"
+  }
+  return $inverse
 }
 
 # FINE OUTPUTS

@@ -525,10 +525,10 @@ module controller_tb;
   endtask
 
   // CORRECTION ARITHMETIC
-  // The controller's arithmetic in integers, from the sums of one loaded correction: G and 1/G
-  // truncated to 16 fractional bits as the dividers give them, m_lo with 4 fractional bits.
-  task automatic correction_of(input int snapshot, output longint gain_q, output longint inverse_q,
-                               output longint mean_q, output real gain_r, output real mean_r);
+  // The controller's start-word arithmetic in integers, from the sums of one loaded correction: G
+  // truncated to 16 fractional bits as its divider gives it, m_lo with 4 fractional bits.
+  task automatic correction_of(input int snapshot, output longint gain_q, output longint mean_q,
+                               output real gain_r, output real mean_r);
     longint low, high, difference;
     int     bits;
     low = snapshot_lo[snapshot];
@@ -537,8 +537,6 @@ module controller_tb;
     difference = (high - low) & 64'hffff;
     gain_q = (difference << 16) / (768 << bits);
     if (gain_q > 262143) gain_q = 262143;
-    inverse_q = difference == 0 ? 262143 : ((768 << bits) << 16) / difference;
-    if (inverse_q > 262143) inverse_q = 262143;
     mean_q = (low << (4 - bits)) & 64'hffff;
     gain_r = (high - low) / (768.0 * (1 << bits));
     mean_r = low / real'(1 << bits);
@@ -565,7 +563,8 @@ module controller_tb;
   endfunction
 
   task automatic exact_outputs(input int snapshot, input int raw_value, input int start_value, input bit window,
-                               output int code_exact, output int fine_exact, output int error_exact);
+                               output int code_exact, output int fine_exact, output int error_exact,
+                               output bit clamped);
     longint low, high, count, difference, scaled, rounded, fine;
     low = snapshot_lo[snapshot];
     high = snapshot_hi[snapshot];
@@ -574,37 +573,29 @@ module controller_tb;
     scaled = 128 * difference + 768 * (count * raw_value - low);
     rounded = floor_divide(2 * scaled + difference, 2 * difference);
     fine = floor_divide(16 * scaled, difference);
+    clamped = rounded < 0 || rounded > 1023;
     code_exact = rounded < 0 ? 0 : rounded > 1023 ? 1023 : int'(rounded);
     fine_exact = rounded < 0 ? 0 : rounded > 1023 ? 16368 : fine < 0 ? 0 : int'(fine);
     error_exact = window ? int'(floor_divide(16 * 768 * count * (raw_value - start_value), difference)) : 0;
   endtask
 
-  // floor(x) for some x within tolerance of exact, or round() of it
-  function automatic bit floor_near(input int value, input real exact, input real tolerance);
-    return value == $rtoi($floor(exact - tolerance)) || value == $rtoi($floor(exact + tolerance));
-  endfunction
-
   // CODE CHECKS
-  // (a) code, code_fine, window_error, over and the start word bit for bit against the integer
-  //     arithmetic above, from the correction in force when the code was taken.
-  // (b) The same in real arithmetic, G = (S_hi - S_lo) / (768 N) and m_lo = S_lo / N:
-  //     code = round(128 + (raw - m_lo) / G), code_fine = floor(16 (128 + (raw - m_lo) / G)) and
-  //     window_error = floor(16 (raw - D0) / G). The controller multiplies by 1/G truncated to 16
-  //     fractional bits, which moves the product by less than 16 |raw - m_lo| / 2^16 fine steps
-  //     (0.27 at most), so a value one away is accepted only where the exact value lies that close to a
-  //     step.
+  // (a) The start word bit for bit against the controller's arithmetic above, and over from the clamp
+  //     and the edge of the search's reach.
+  // (b) code, code_fine and window_error against their exact values from the sums of the correction in
+  //     force when the code was taken. The rounding case counts these checks in its own row.
   // (c) |code - VIN 1024 / VREF| <= 2 for inputs in 0 to VREF inside the search's reach.
-  // (d) In the rounding case, code, code_fine and window_error against their exact values from the sums.
   // over must be high beyond the reach or when the code is clamped, and low well inside the reach.
   // full must give the mode that the conversion had to use, after fallback.
   task automatic check_conversion(input int index);
     bit     window, requested, next_fallback;
     int     setpoint_code, code_value, fine_value, error_value, raw_value, lengths, snapshot;
     int     start_expected, start_value, code_expected, fine_expected, error_expected, next_start;
-    int     code_exact, fine_exact_code, error_exact_code;
-    longint gain_q, inverse_q, mean_q, product, fine_full, rounded;
-    real    input_lsb, gain_value, mean_value, exact, fine_exact, error_exact, tolerance, start, distance;
+    longint gain_q, mean_q;
+    real    input_lsb, gain_value, mean_value, exact, start, distance;
     bit     over_value, over_expected, clamped, clamp_border, outside, inside_reach, well_inside, at_edge;
+    bit     outputs_exact;
+    string  outputs_text;
     longint latency;
     string  label, mode_name;
 
@@ -628,7 +619,7 @@ module controller_tb;
     end
     snapshot = result_snapshots[index];
     start_value = result_starts[index];
-    correction_of(snapshot, gain_q, inverse_q, mean_q, gain_value, mean_value);
+    correction_of(snapshot, gain_q, mean_q, gain_value, mean_value);
 
     // Mode and latency: done comes length - 1 cycles after the sampling edge
     expect_true(done_fulls[index] == !window, $sformatf("%s: full %0d", label, done_fulls[index]));
@@ -637,57 +628,29 @@ module controller_tb;
     expect_true(latency == lengths - 1, $sformatf("%s: done %0d cycles after sampling, expected %0d", label,
                                                   latency, lengths - 1));
 
-    // (a) exact
+    // (a) start word and over
     start_expected = window ? start_of(gain_q, mean_q, setpoint_code) : FULL_START;
     expect_true(start_value == start_expected, $sformatf("%s: start word %0d, expected %0d", label,
                                                          start_value, start_expected));
-    product = (16 * longint'(raw_value) - mean_q) * inverse_q;
-    fine_full = (product >>> 16) + 2048;
-    rounded = (fine_full + 8) >>> 4;
-    clamped = rounded < 0 || rounded > 1023;
-    code_expected = rounded < 0 ? 0 : rounded > 1023 ? 1023 : int'(rounded);
-    fine_expected = rounded < 0 ? 0 : rounded > 1023 ? 16368 : fine_full < 0 ? 0 : int'(fine_full);
-    error_expected = window ? int'(((longint'(raw_value) - start_value) * inverse_q) >>> 12) : 0;
+    exact_outputs(snapshot, raw_value, start_value, window, code_expected, fine_expected, error_expected, clamped);
     at_edge = raw_value == start_value + (window ? 26 : 558) || raw_value == start_value - (window ? 27 : 559);
     over_expected = clamped || at_edge;
-    expect_true(code_value == code_expected && fine_value == fine_expected && error_value == error_expected
-                && over_value == over_expected,
-                $sformatf("%s: code %0d fine %0d window_error %0d over %0d, expected %0d %0d %0d %0d from raw %0d, D0 %0d, 1/G %0d, m_lo %0d",
-                          label, code_value, fine_value, error_value, over_value, code_expected,
-                          fine_expected, error_expected, over_expected, raw_value, start_value, inverse_q,
-                          mean_q));
+    expect_true(over_value == over_expected, $sformatf("%s: over %0d, expected %0d from raw %0d, D0 %0d", label,
+                                                       over_value, over_expected, raw_value, start_value));
+
+    // (b) exact outputs
+    outputs_exact = code_value == code_expected && fine_value == fine_expected && error_value == error_expected;
+    outputs_text = $sformatf("%s: code %0d fine %0d window_error %0d, exactly %0d %0d %0d from raw %0d, D0 %0d, S_lo %0d, S_hi %0d, N %0d",
+                             label, code_value, fine_value, error_value, code_expected, fine_expected,
+                             error_expected, raw_value, start_value, snapshot_lo[snapshot], snapshot_hi[snapshot],
+                             1 << snapshot_shift[snapshot]);
+    if (rounding_case)
+      expect_rounding(outputs_exact, outputs_text);
+    else
+      expect_true(outputs_exact, outputs_text);
     if (window && raw_value == start_value)
       expect_true(error_value == 0, $sformatf("%s: window_error %0d at raw = D0", label, error_value));
-
-    // (d) exact, in the rounding case
-    if (rounding_case) begin
-      exact_outputs(snapshot, raw_value, start_value, window, code_exact, fine_exact_code, error_exact_code);
-      expect_rounding(code_value == code_exact && fine_value == fine_exact_code && error_value == error_exact_code,
-                      $sformatf("%s: code %0d fine %0d window_error %0d, exactly %0d %0d %0d from raw %0d, D0 %0d, S_lo %0d, S_hi %0d, N %0d",
-                                label, code_value, fine_value, error_value, code_exact, fine_exact_code,
-                                error_exact_code, raw_value, start_value, snapshot_lo[snapshot],
-                                snapshot_hi[snapshot], 1 << snapshot_shift[snapshot]));
-    end
-
-    // (b) real
     exact = 128.0 + (raw_value - mean_value) / gain_value;
-    fine_exact = 16.0 * exact;
-    tolerance = 16.0 * (raw_value - mean_value) / 65536.0;
-    if (tolerance < 0.0) tolerance = -tolerance;
-    if (!clamped) begin
-      expect_true(floor_near(code_value, exact + 0.5, tolerance / 16.0),
-                  $sformatf("%s: code %0d, expected round(%0.4f) from raw %0d, G %0.6f, m_lo %0.4f",
-                            label, code_value, exact, raw_value, gain_value, mean_value));
-      if (fine_exact >= 0.0)
-        expect_true(floor_near(fine_value, fine_exact, tolerance),
-                    $sformatf("%s: code_fine %0d, expected floor(%0.4f)", label, fine_value, fine_exact));
-    end
-    if (window) begin
-      error_exact = 16.0 * (raw_value - start_value) / gain_value;
-      expect_true(floor_near(error_value, error_exact, 16.0 * (raw_value - start_value) / 65536.0 + 1e-9)
-                  || floor_near(error_value, error_exact, -16.0 * (raw_value - start_value) / 65536.0 + 1e-9),
-                  $sformatf("%s: window_error %0d, expected floor(%0.4f)", label, error_value, error_exact));
-    end
 
     // (c) Reach of the search, from the linear raw estimate of the input and of the set-point
     start = mean_value + gain_value * (setpoint_code - 128.0);

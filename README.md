@@ -127,7 +127,7 @@ controller's flow.
 
 | Mode | Pins | What it does |
 |---|---|---|
-| fine outputs | `code_fine[13:0]`, `window_error[9:0]` | `code_fine` = floor(16 (128 + (raw - m_lo) / G)) steps once per raw code wherever the set-point sits, and `code` = (`code_fine` + 8) >> 4 rounds exactly as before. `window_error` = floor(16 (raw - D0) / G), signed, is exactly zero at the set-point's raw code D0, so the loop's zero-error bin is one raw code wide at every set-point; it is 0 in full range |
+| fine outputs | `code_fine[13:0]`, `window_error[9:0]` | `code_fine` = floor(16 (128 + (raw - m_lo) / G)) steps once per raw code wherever the set-point sits, and `code` = (`code_fine` + 8) >> 4 is round(128 + (raw - m_lo) / G). `window_error` = floor(16 (raw - D0) / G), signed, is exactly zero at the set-point's raw code D0, so the loop's zero-error bin is one raw code wide at every set-point; it is 0 in full range |
 | power-down | `pd` in, `core_pd` to the core | taken at the end of a conversion, which finishes with its `done`; the correction is kept, the controller stops its clock at the port and the core turns off every current that the replica bias sets, cuts both dividers and steers IBIAS into its diode. After `pd` falls the controller waits 32 cycles and converts with the old correction |
 | background recalibration | `cal_req` | a rising edge makes every 8th conversion a full-range calibration slot until N conversions of each level are summed; the new G, 1/G and m_lo replace the old ones together at a conversion boundary if they pass the range check. `cal_done` stays high and `done` skips only the slots |
 | fallback | `fallback` in, `full` out | with `fallback` high, a window code that sets `over` is followed by full-range conversions until a full-range raw code lies within the window's reach of D0, and window conversions then resume; `full` marks each code that a full-range conversion made |
@@ -245,16 +245,20 @@ and not a model error.
 ## Controller sign-off
 
 - The `logic` bench runs `benches/logic/controller_tb.sv`, a self-checking testbench around the
-  controller and the model, in 36 named cases: navg 0 to 7, a comparator stuck low and high and swapped
+  controller and the model, in 37 named cases: navg 0 to 7, a comparator stuck low and high and swapped
   calibration levels (design review R5), set-points 0 and 1023, a window input beyond the reach, window
   and full-range streams, mode and set-point changes, reset during calibration, during a conversion and
   with `done` high, power-down in window and full-range streams, during start-up calibration, at reset
   release, during a background recalibration and for 20 us with the clock held, the wake-up timing,
   background recalibrations in window and full-range streams, during power-down, twice in a row and one
-  that fails its range check (the levels crossed during the recalibration only), and fallback on and
-  off with power-down and a recalibration around it. Every conversion is checked bit for bit against
-  integer arithmetic from the sums of the correction in force (`code`, `code_fine`, `window_error`,
-  `over` and D0), and against real arithmetic within the controller's truncation of 1/G. The bench also
+  that fails its range check (the levels crossed during the recalibration only), fallback on and
+  off with power-down and a recalibration around it, and a rounding case. In every conversion D0 and
+  `over` are checked bit for bit against the controller's integer arithmetic, and `code`, `code_fine`
+  and `window_error` against their exact values, computed in integers from the sums of the correction
+  in force. The rounding case replaces the model with a linear core that gives S_lo = 640 and
+  S_hi = 3800 at N = 4, and converts every raw code whose exact value lies within 0.02 LSB of a
+  half-integer or whose exact `code_fine` lies within 0.01 of an integer, in full range and in a
+  window. Its checks count in the own row `logic_rounding`. The bench also
   checks `full` against a model of the fallback, the `done` latency, the spacing and kinds of the
   calibration slots, the swap edge, `core_pd` and the tracking state in power-down, and that the clock
   stays stopped there. The reset test drives every input unknown or random before and during reset and

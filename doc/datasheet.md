@@ -106,7 +106,8 @@ Calibration starts after reset. The controller waits 32 cycles after `rst_n` ris
 bias settle, and takes `navg` during that wait. It then converts VCAL_LO N times and VCAL_HI N times over
 the full range, with N = 2^min(navg, 4), and divides the two sums into the gain G and its inverse in two
 restoring dividers. The division takes 21 cycles: one to start the dividers, one for each of the 18
-quotient bits, and one to end calibration. `cal_done` rises on the (53 + 30 N)th rising clock edge after
+quotient bits of G, and one to end calibration. The divider of 1/G takes two of its 32 bits a cycle and
+is ready first. `cal_done` rises on the (53 + 30 N)th rising clock edge after
 `rst_n` rises, and the first conversion starts on the same edge.
 
 | navg | N | Cycles from `rst_n` to `cal_done` | Time at 32 MHz (us) |
@@ -120,14 +121,17 @@ quotient bits, and one to end calibration. `cal_done` rises on the (53 + 30 N)th
 The counts were checked by running the controller in the model testbench at navg 0 to 7, where
 `cal_done` rose on exactly these edges. `cal_done` rises only when G lies within 0.9 to 1.2 and the mean
 raw code of VCAL_LO (m_lo) within 128 G ± 96. Otherwise it stays low and calibration repeats at once,
-without the wait. Every code is then round(128 + (raw - m_lo) / G), clamped to 0 to 1023. The offset after calibration, judged at N = 1 on transistors and at N = 16 on the model, is
-in the table below.
+without the wait. Every code is then exactly round(128 + (raw - m_lo) / G), with G = (S_hi - S_lo) / (768 N)
+and m_lo = S_lo / N from the two sums, clamped to 0 to 1023. The controller holds 1/G with 30 fractional
+bits and adds 2^-15 of a `code_fine` step before each floor, which leaves every floor and rounding exact
+for any sums that pass the range check. The offset after calibration, judged at N = 1 on transistors and
+at N = 16 on the model, is in the table below.
 
 ## Modes for the regulator loop
 
-**Fine outputs.** `code_fine` is floor(16 (128 + (raw - m_lo) / G)) with the controller's 1/G, so it steps
-once per raw code, about 15.5 counts, wherever the set-point sits. `code` is (`code_fine` + 8) >> 4, which
-rounds exactly as the 10-bit code always did, so the two never disagree. `code_fine` is 0 where `code`
+**Fine outputs.** `code_fine` is floor(16 (128 + (raw - m_lo) / G)), so it steps once per raw code, about
+15.5 counts, wherever the set-point sits. `code` is (`code_fine` + 8) >> 4, which is the rounding above,
+so the two never disagree. `code_fine` is 0 where `code`
 clamps at 0 and 16368 where it clamps at 1023. `window_error` is floor(16 (raw - D0) / G), where D0 is
 the raw code that the set-point maps to, so it is exactly zero at D0 for every set-point and the loop's
 zero-error bin is one raw code wide (about 0.97 LSB). Negative values round towards minus infinity, and

@@ -63,6 +63,16 @@ raw-code bow, come from scratch ngspice runs of the blocks outside the project, 
   What remains is about 39 uW of clock-pin power in the 30 search registers, which must clock every
   cycle, about 60 uW in the search datapath, 35 uW in the correction multiply and 45 uW in the branch
   trees and gates. The row stays open with 233 uW as its best figure.
+- **Codes one low just above a rounding boundary.** 1/G was truncated to 16 fractional bits, so every
+  corrected value fell short by up to |raw - m_lo| 2^-16 LSB (0.017 LSB), and a value that close above a
+  half-integer rounded down. With S_lo = 640 and S_hi = 3800 at N = 4, raw 896 gave code 843 where the
+  exact value is 843.504, and `code_fine` read one step off near its own steps. The logic testbench
+  compared each code with real arithmetic within that truncation, so it passed them. The rounding case of
+  the testbench (own row `logic_rounding`) failed 32 checks. 1/G now carries 30 fractional bits, from a
+  divider that takes two bits a cycle so that calibration keeps its length, and each floor takes a bias
+  of 2^-15 fine steps. The error is then positive and below 1/(S_hi - S_lo), and every `code`,
+  `code_fine` and `window_error` is exact. The wider multiply raised DVDD from 233 to 239 uW (`make
+  power` on the routed netlist).
 
 ## Converter testbenches
 
