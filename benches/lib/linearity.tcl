@@ -369,7 +369,8 @@ proc linearity::worst_entry {values} {
 
 # CONTROLLER ARITHMETIC
 # The correction as the controller computes it, from 1/G with 30 fractional bits, m_lo with 4 and the
-# bias of 2^-15 fine steps that makes code_fine the floor of the exact value. 'clamped' marks a code held at 0 or 1023, or a code_fine held at 0 below zero while code reads 0.
+# bias of 2^-15 fine steps that makes code_fine the floor of the exact value. 'clamped' marks a code
+# held at 0 or 1023, or a code_fine held at 0 below zero while code reads 0.
 proc linearity::correction {raw gain_inverse mean_lo} {
   set raw [code $raw "raw code"]
   set gain_inverse [code $gain_inverse "1/G"]

@@ -31,44 +31,44 @@ and gives each code with four fractional bits and a window error that is exactly
 
 ## Results
 
-Figures of the whole run of `.ci/run` on a clean clone of commit 5dd0868 (`make`, then `make test`,
-planted faults included, 29.4 minutes on 8 cores). The same run on a07f8f0, after the open list and the
-documents changed, gave the same figures in 29.1 minutes; its verdicts follow the tables.
+Figures of the whole run of `.ci/run` on a clean clone of commit 95ac2e3 with an empty HOME (`make`,
+then `make test`, planted faults included, 55.4 minutes on 8 cores); its verdicts follow the tables.
 The DAC array with its drivers is the extracted layout ("extracted"); the other blocks are schematics with
 junction areas, estimated wire loads and the floorplan's route estimates. Model rows come from the
 real-number model with parameters from block runs at the same corner. `doc/datasheet.md` lists every row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Offset after calibration, N = 1 (5 seeds at tt) | ±2 LSB | 0.63 (-0.37 to 0.43) | -0.07 | -0.17 | extracted DAC, `adc_window` |
-| Window codes, worst error (5 seeds at tt) | 2 LSB | 1 (1) | 1.3 | 1 | extracted DAC, `adc_window` |
+| Offset after calibration, N = 1 (5 seeds at tt) | ±2 LSB | 0.63 (-0.37 to 0.43) | -0.07 | -0.07 | extracted DAC, `adc_window` |
+| Window codes, worst error (5 seeds at tt) | 2 LSB | 1 (1) | 1.3 | 0.4 | extracted DAC, `adc_window` |
 | Full-range codes, worst error | 2 LSB | 1 | | | extracted DAC, `adc_full` |
 | Comparator and preamplifier offset sigma, 30 seeds | 5 and 3 mV | 2.43, 2.21 | | | schematic, `comparator_offset` |
 | Decision time at 0.6 mV | 6 ns | | 0.69 | | schematic comparator, extracted DAC |
 | Preamplifier noise, an estimate from .noise | 350 uV | 242 | 207 | 291 | schematic, `preamp_noise` |
 | Replica loop phase margin, bias start-up to 1% | 60 deg, 2 us | 82.4, 0.080 | 81.9, 0.136 | 83.4, 0.051 | schematic |
-| Power, AVDD and DVDD, full range | 500 uW | 396.9 | | | extracted DAC, routed controller |
+| Power, AVDD and DVDD, full range | 500 uW | 402.9 | | | extracted DAC, routed controller |
 | Worst raw DNL, 20 seeds | 0.6 LSB | 0.317 | 0.295 | 0.338 | model |
 | Worst offset after calibration at N = 16, 20 seeds, with noise | ±2 LSB | 0.43 | 0.43 | 0.43 | model |
 | ENOB at 100 kHz (stretch) | 9.0 bit | 9.21 | 9.30 | 9.16 | model |
 | Model against transistor window codes | ±1 LSB | 1 | 1 | 1 | model, extracted DAC |
 | Controller testbench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL, routed netlist |
-| Setup and hold slack, slow and fast corners, 5% derate; router violations | 0 ns; 0 | 1.130, 0.151; 0 | | | routed controller |
+| Setup and hold slack, slow and fast corners, 5% derate; router violations | 0 ns; 0 | 1.437, 0.182; 0 | | | routed controller |
 | Offset before calibration (reported only) | | 27.5 | 32.0 | 24.1 | extracted DAC, `adc_window` |
 
-Power by supply in the same full-range run at tt: AVDD 163.9 uW from the transistor run, DVDD 233 uW from
+Power by supply in the same full-range run at tt: AVDD 163.9 uW from the transistor run, DVDD 239 uW from
 OpenSTA on the routed controller with its clock tree and extracted parasitics and activity from a
 gate-level run over the full-range inputs, and VREF 47.7 uW, which the power row leaves out; all three
-together 444.6 uW. Over a stream of the window cases DVDD is 335 uW. `doc/power_by_block.md` splits
+together 450.6 uW. Over a stream of the window cases DVDD is 385 uW, where the start word's multiply
+works at every set-point change. `doc/power_by_block.md` splits
 every supply by block, DVDD into search, calibration, correction and clock tree.
 
 The modes have rows of their own, from the same run:
 
 | Own row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Standby, AVDD, VREF and DVDD, clock and IBIAS source stopped | 2 uW at tt | 0.277 | 0.214 | 58.7 | extracted DAC, routed controller, `adc_powerdown` |
-| Same with the clock running (reported) | | 1.14 | 1.04 | 59.7 | same |
-| Same with the IBIAS source on (reported) | | 18.4 | 17.6 | 77.6 | same |
+| Standby, AVDD, VREF and DVDD, clock and IBIAS source stopped | 2 uW at tt | 0.285 | 0.218 | 75.4 | extracted DAC, routed controller, `adc_powerdown` |
+| Same with the clock running (reported) | | 1.15 | 1.04 | 76.4 | same |
+| Same with the IBIAS source on (reported) | | 18.4 | 17.6 | 94.3 | same |
 | First window code after wake-up, error | 2 LSB | 1.4 | 0.4 | 0.6 | same |
 | `pd` falling to the `done` of that code | 2 us | 1.36 | 1.36 | 1.36 | same |
 | Bias within 0.1% and VCMP within 0.1 LSB after wake-up | 1 us | 0.38, 0.44 | 0.38, 0.56 | 0.35, 0.43 | schematic, `bias_startup` |
@@ -76,7 +76,7 @@ The modes have rows of their own, from the same run:
 | Window codes through a background recalibration and its swap | 2 LSB | | 0.7 | | extracted DAC, `adc_recal` |
 | VCMP at window decisions 2 to 6 through it, after calibration slots included | 117 uV | | 22.5 | | same |
 | Fallback sequence: worst error, full-range codes, window resumed | 2 LSB, 1, 1 | 1, 3, 1 | | | extracted DAC, `adc_fallback` |
-| DVDD, full range | 180 uW | **233, open** | | | routed controller, `adc_full` |
+| DVDD, full range | 180 uW | **239, open** | | | routed controller, `adc_full` |
 | Offset drift, calibrated at -20 C and converting at 85 C and the reverse, N = 16, 20 seeds | ±2 LSB | 0.83 | 0.83 | 0.93 | model, `model_drift` |
 | Same after a background recalibration at the second temperature (reported) | | 0.33 | 0.33 | 0.43 | same |
 | DNL of `code_fine`, 20 seeds | 0.6 LSB | 0.336 | 0.289 | 0.360 | model |
@@ -85,19 +85,20 @@ The modes have rows of their own, from the same run:
 | Agreement of raw codes, and of codes under the transistors' calibration (reported) | | 1, 1 | 1, 1 | 1, 1 | model, extracted DAC |
 
 The standby figure at tt holds 0.24 uW that the bench's 10 Mohm model of the stopped IBIAS source passes
-into the IBIAS diode; the analog core alone draws 0.014 uW (`core_standby`). At ff_hot 55.5 uW of the
+into the IBIAS diode; the analog core alone draws 0.014 uW (`core_standby`). At ff_hot 72.2 uW of the
 standby is the controller's leakage from the kit's nearest Liberty file, ff at 100 C and 1.95 V, above
 the corner's 85 C and 1.8 V, and 3.2 uW is AVDD. The zero-error bin of `window_error` is one raw code wide
 at every set-point, 0.92 to 1.10 LSB (1.08 to 1.29 mV) over the ten set-points and the three corners
 (`model`, nominal parameters), while the bin of the 10-bit code is 1.94 LSB at set-points 320 and 704 at
 tt, where two raw codes round to one code.
 
-The older own rows guard the start-up, the input range, the comparison level and the sample switch:
+The other own rows guard the start-up, the input range, the comparison level, the sample switch and the
+rounding of the correction:
 
 | Own row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | VCMP within 0.1 LSB and bias within 0.1% after power-up | 1 us (the 32-cycle wait) | 0.28, 0.13 | 0.39, 0.19 | 0.18, 0.10 |
-| Offset and window codes after supplies from zero | ±2, 2 LSB | 0.63, 1 | -0.07, 1.3 | -0.17, 1 |
+| Offset and window codes after supplies from zero | ±2, 2 LSB | 0.63, 1 | -0.07, 1.3 | -0.07, 0.4 |
 | VCMP at the strobes of window decisions 2 to 6 | 117 uV | 19 | 33 | 25 |
 | Offset and window codes, 5 mismatch seeds | ±2, 2 LSB | | -0.07 to 0.23, 1 to 1.4 | |
 | Raw codes to spare at each end | at least 20 | 28.3 | 32.8 | 24.8 |
@@ -106,22 +107,23 @@ The older own rows guard the start-up, the input range, the comparison level and
 | Static INL of the sampled charge, peak to peak | 0.6 LSB | 0.46 | 0.37 | 0.44 |
 | Worst terminal pair of a 1.8 V device of the switches, VIN = 1.2 V | 1.95 V | 1.861 | 1.855 | 1.944 |
 | Same for the 5 V devices | 5.5 V | 2.98 | 2.89 | 3.06 |
+| Outputs of the controller testbench's rounding case off their exact values (RTL) | 0 | 0 | | |
 
 The sampling rows come from `sample_switch` and `switch_stress` with the extracted DAC. `make crossings`
 ran each block's shortest bench at the four corner crossings outside CI before this work, and every row
 held there (`doc/crossings.md`, schematic); it was not rerun on the power-down circuits. The MSB settling
 of the drawn array alone is judged by `signoff/cdac.toml` (own row `msb_settling`, 6 ns).
 
-![Code error at tt, extracted DAC (make plots)](doc/code_error.png)
+![Code error at tt, extracted DAC (make plots on 95ac2e3)](doc/code_error.png)
 
 `signoff/cdac.toml` ends `SIGNOFF PASS`. `signoff/tupwin.toml` ends `SIGNOFF OPEN` on one own row in
-`signoff/pending`: DVDD is 233 uW against 180 after nine recorded attempts (Design failures, section
+`signoff/pending`: DVDD is 239 uW against 180 after nine recorded attempts (Design failures, section
 Controller). Every row of the specification is met. The route estimates of the floorplan (`top` 7 fF,
 `top_lsb` 3 fF, `cmp_in` and `vcmp` 10 fF, `vs` 30 fF) are in `adc_core` and in the model's decks, and
-the raw headroom holds with them, so the array keeps three range units. CI took 29.1 to 29.4 minutes
-against an aim of 25: the spec rows took 16.5 minutes of CPU-bound parallel work, most of it the model benches at
-both temperatures, `sample_switch` (9 minutes a corner) and the converter runs, after 8 minutes of the
-controller's flow.
+the raw headroom holds with them, so the array keeps three range units. CI took 55.4 minutes against an
+aim of 25: the spec rows took 35 minutes of CPU-bound parallel work after 12 minutes of the controller's
+flow. Most of it is the model benches at both temperatures, `sample_switch` (18 to 20 minutes a corner
+in this run) and the converter runs.
 
 ## Modes for the regulator loop
 
@@ -180,7 +182,7 @@ code.
 
 **Reference.** Every figure comes from benches that feed VREF through 10 ohm, and the datasheet states
 that source with no decoupling added inside the core. `make vref-source` ran the converter rows once with
-VREF through 50 ohm (`doc/vref_source.md`, commit 1777014, which holds the circuits of the run above).
+VREF through 50 ohm (`doc/vref_source.md`, commit 95ac2e3, the commit of the run above).
 Every converter row held at every corner there, with VCMP at the window decisions within 46 uV and at
 least 24.8 raw codes to spare. The model's agreement read 2 LSB at tt and ss_cold, with its raw codes
 within one code of the transistors', because the model's N = 1 calibration read one raw code more on

@@ -6,7 +6,7 @@ The six blocks of the analog core are placed at the top level of the converter t
 `adc_full`, with a 0 V source in series with every AVDD and VREF pin and with the IBIAS input.
 The testbench is otherwise the same: the controller in d_cosim, calibration at N = 1 and the
 eight full-range conversions of the full-range input list, with the currents averaged over the
-conversions. Its header and cell netlists are those of the signoff run on commit 5dd0868,
+conversions. Its header and cell netlists are those of the signoff run on commit 95ac2e3,
 so the DAC array is the extracted layout and the other blocks are schematics. DVDD is the figure
 `dvdd_uw` of that run, the routed controller's power from OpenSTA with its clock tree and SPEF
 and the activity of a gate-level run over the same inputs.
@@ -27,11 +27,11 @@ that the netlist leaves out (taps, fill, diodes) hold only leakage and join the 
 | replica_bias | 23.28 | 21.58 |  | 44.86 |
 | latch | 3.66 |  |  | 3.66 |
 | IBIAS input | 18.19 |  |  | 18.19 |
-| controller, search | | | 148.52 | 148.52 |
-| controller, calibration | | | 4.48 | 4.48 |
-| controller, correction | | | 35.07 | 35.07 |
-| controller, clock tree | | | 44.90 | 44.90 |
-| all | 163.87 | 47.74 | 233.00 | 444.61 |
+| controller, search | | | 147.16 | 147.16 |
+| controller, calibration | | | 4.12 | 4.12 |
+| controller, correction | | | 41.68 | 41.68 |
+| controller, clock tree | | | 46.15 | 46.15 |
+| all | 163.87 | 47.74 | 239.00 | 450.61 |
 
 The sources themselves delivered 163.87 uW from AVDD and 47.74 uW from VREF in this run,
 against 163.87 uW and 47.74 uW in the unmetered testbench of the same run.
@@ -41,5 +41,5 @@ current source with a 10 Mohm resistor in parallel.
 ## Command
 
 ```
-make datasheet-power RUNS=<signoff run folder> COMMIT="5dd0868"
+make datasheet-power RUNS=build/signoff/tupwin COMMIT="95ac2e3"
 ```
